@@ -1,0 +1,32 @@
+* SETTINGS
+.param t_en=20n
+.param trim_code=4
+.param l_ext=10n r_ext={2*3.14159265*f_lo/2*l_ext/q_ext}
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref dc 20u
+
+* LO AND SEQUENCER CLOCKS
+* Complementary rail-to-rail LO from 50 ohm with 30 ps edges; clk_seq and en as logic edges from 50 ohm.
+vlo_p lo_p_src 0 pulse(0 {vdd} 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
+vlo_n lo_n_src 0 pulse({vdd} 0 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
+rlo_p lo_p_src lo_p 50
+rlo_n lo_n_src lo_n 50
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p {0.5/f_seq-100p} {1/f_seq})
+rclk clk_src clk_seq 50
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
+ren en_src en 50
+
+* TRIM PINS
+vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 trim2 0 {vdd*floor(trim_code/4)}
+
+* OFF-CORE TANK AND LOADS
+lext lx lx_r {l_ext}
+rext lx_r 0 {r_ext}
+cload_p if_p 0 {c_load}
+cload_n if_n 0 {c_load}
+
+xtop vdd 0 rf_in lx lo_p lo_n clk_seq iref en trim0 trim1 trim2 if_p if_n ready porphase

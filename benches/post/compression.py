@@ -1,0 +1,33 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from porphase import measure  # noqa: E402
+
+REFERENCE_END = 375e-9
+STEP = 175e-9
+LEVELS = [-29, -27, -25, -23, -21, -19, -17]
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+f_if = float(os.environ["SIGNOFF_F_IF"])
+f_rf = float(os.environ["SIGNOFF_F_LO"]) / 2 + f_if
+wave = measure.read_table(folder / "compression.txt", ["time", "v(if_p)", "v(if_n)", "v(rf_in)"])
+time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
+
+
+def gain_until(end):
+    start = end - 1 / f_if
+    amplitude, _ = measure.sine_fit(time, output, f_if, start, end)
+    pin, _ = measure.sine_fit(time, wave["v(rf_in)"], f_rf, start, end)
+    return measure.gain_db(amplitude, pin)
+
+
+reference = gain_until(REFERENCE_END)
+gains = [gain_until(REFERENCE_END + STEP * (index + 1)) for index in range(len(LEVELS))]
+point, reached = measure.compression_point(LEVELS, gains, reference)
+print(f"small_signal_gain_db = {reference:.4f}")
+for level, gain in zip(LEVELS, gains):
+    print(f"gain_at_{-level}dbm_db = {gain:.4f}")
+print(f"p1db_reached = {int(reached)}")
+print(f"p1db_dbm = {point:.3f}")

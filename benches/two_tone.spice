@@ -1,0 +1,17 @@
+* RF SOURCE
+* Wanted tone at LO + IF until t_image, then the image at LO - IF from the same -40 dBm source, so one run gives
+* both gains; the IF filter settles within 200 ns of the change.
+.param t_image=600n
+.param f_wanted={f_lo/2+f_if} f_image={f_lo/2-f_if}
+.param emf={sqrt(8*r_source*1e-3*pwr(10,-40/10))}
+brf rf_emf 0 v={emf*(sin(2*3.14159265358979*f_wanted*time)*(1-u(time-t_image))+sin(2*3.14159265358979*f_image*time)*u(time-t_image))}
+rsource rf_emf rf_in {r_source}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(if_p) v(if_n) v(rf_in)
+tran 5p 1000n
+wrdata two_tone.txt v(if_p) v(if_n) v(rf_in)
+.endc

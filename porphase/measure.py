@@ -1,0 +1,193 @@
+"""Measurements on simulated waveforms: sine fits at the IF, image rejection, wake-up, compression and noise."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or a table that can't give the figure asked for."""
+
+
+# WAVEFORM FILES
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no samples")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has rows of unequal length")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds nan or inf")
+    lower = [name.lower() for name in header]
+    found = {}
+    for name in names:
+        if name.lower() not in lower:
+            raise MeasureError(f"{path} has no column {name}; it has {', '.join(header)}")
+        found[name] = data[:, lower.index(name.lower())]
+    return found
+
+
+# SINE FIT
+
+def sine_fit(time, signal, frequency, start, stop):
+    """Amplitude and phase (rad) of the component at exactly frequency, by least squares over whole periods.
+
+    The window [start, stop] must hold a whole number of periods; the samples are interpolated onto a uniform grid
+    of 64 points a period, because ngspice's time step is not uniform.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if frequency <= 0 or stop <= start:
+        raise MeasureError("a sine fit needs a positive frequency and a window that ends after it starts")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError(f"the fit window holds {periods:.4f} periods, not a whole number")
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("the time axis must rise")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"the fit window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    points = int(round(periods)) * 64
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    values = np.interp(grid, time, signal)
+    angle = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(grid)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return math.hypot(cosine, sine), math.atan2(-sine, cosine)
+
+
+def last_periods(stop, frequency, periods):
+    """The window of the last whole periods that end at stop."""
+    return stop - periods / frequency, stop
+
+
+# FIGURES
+
+def gain_db(output_amplitude, input_amplitude):
+    if output_amplitude <= 0 or input_amplitude <= 0:
+        raise MeasureError("a gain needs two positive amplitudes")
+    return 20 * math.log10(output_amplitude / input_amplitude)
+
+
+def image_rejection_db(wanted_gain_db, image_gain_db):
+    """Wanted-sideband conversion gain over image conversion gain, each from its own run."""
+    return wanted_gain_db - image_gain_db
+
+
+def wake_time(time, signal, frequency, final_amplitude, start, limit_db=1.0, step=None):
+    """First time after which every one-period fit ending there lies within limit_db of final_amplitude.
+
+    Each fit covers the IF period that ends at its time, so the figure is the end of the first good window.
+    Returns the time since start. A signal that never stays within the limit raises.
+    """
+    period = 1 / frequency
+    step = step or period / 20
+    ends = np.arange(start + period, time[-1] + step / 2, step)
+    ends = ends[ends <= time[-1]]
+    if ends.size < 2:
+        raise MeasureError("the run is too short to follow the IF envelope")
+    if final_amplitude <= 0:
+        raise MeasureError("the final amplitude must be positive")
+    inside = []
+    for end in ends:
+        amplitude, _ = sine_fit(time, signal, frequency, end - period, end)
+        inside.append(amplitude > 0 and abs(20 * math.log10(amplitude / final_amplitude)) <= limit_db)
+    if not inside[-1]:
+        raise MeasureError("the IF amplitude is not within the limit at the end of the run")
+    last_bad = max((index for index, good in enumerate(inside) if not good), default=-1)
+    return ends[last_bad + 1] - start
+
+
+def crossing_time(time, signal, level, rising=True, after=0.0):
+    """First time after 'after' that the signal crosses level in the given direction, by linear interpolation."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    above = signal > level
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        if (rising and above[index] and not above[index - 1]) or (not rising and above[index - 1] and not above[index]):
+            share = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise MeasureError(f"the signal never {'rises' if rising else 'falls'} through {level:g}")
+
+
+def compression_point(levels_dbm, gains_db, reference_gain_db):
+    """Input level at which the gain has fallen 1 dB below the small-signal reference, interpolated between steps.
+
+    Returns (level, reached). Where no step compresses by 1 dB, the highest level swept is returned with
+    reached False: the point lies above it.
+    """
+    levels, gains = np.asarray(levels_dbm, float), np.asarray(gains_db, float)
+    if levels.size == 0 or levels.size != gains.size:
+        raise MeasureError("compression needs one gain for each level")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the levels must rise")
+    drop = reference_gain_db - gains
+    for index, value in enumerate(drop):
+        if value >= 1.0:
+            if index == 0:
+                return float(levels[0]), True
+            share = (1.0 - drop[index - 1]) / (value - drop[index - 1])
+            return float(levels[index - 1] + share * (levels[index] - levels[index - 1])), True
+    return float(levels[-1]), False
+
+
+def available_power_dbm(emf_amplitude, resistance):
+    """Available power of a source of peak EMF emf_amplitude behind resistance."""
+    if emf_amplitude <= 0 or resistance <= 0:
+        raise MeasureError("a source needs a positive EMF and resistance")
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * resistance) / 1e-3)
+
+
+def emf_for_dbm(power_dbm, resistance):
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (power_dbm / 10))
+
+
+# NOISE
+
+def noise_figure_dsb_db(source_density, output_total_density, conversion_gain):
+    """Double-sideband noise figure from output noise density and the source's own share.
+
+    source_density: output noise (V^2/Hz) that the source resistor alone causes in one sideband;
+    output_total_density: all output noise (V^2/Hz); the source reaches the output through both sidebands,
+    so the DSB factor divides by twice the one-sideband share. conversion_gain is only checked for sign.
+    """
+    if source_density <= 0 or output_total_density <= 0 or conversion_gain <= 0:
+        raise MeasureError("noise densities and gain must be positive")
+    if output_total_density < 2 * source_density:
+        raise MeasureError("total output noise is below the source's own share")
+    return 10 * math.log10(output_total_density / (2 * source_density))
+
+
+# TWO-TONE RUN
+
+IMAGE_START = 600e-9
+SETTLE = 200e-9
+FIT_PERIODS = 2
+
+
+def two_tone_gains(path, f_lo, f_if):
+    """Wanted and image conversion gains (dB, IF over RF pin) of a run whose tone moves to the image at IMAGE_START.
+
+    Each gain is fitted over the last FIT_PERIODS IF periods before the change and before the end.
+    """
+    wave = read_table(path, ["time", "v(if_p)", "v(if_n)", "v(rf_in)"])
+    time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
+    if time[-1] < IMAGE_START + SETTLE + FIT_PERIODS / f_if - 1e-12:
+        raise MeasureError("the run ends before the image tone has settled and been fitted")
+    gains = []
+    for end, f_rf in ((IMAGE_START, f_lo / 2 + f_if), (time[-1], f_lo / 2 - f_if)):
+        start = end - FIT_PERIODS / f_if
+        amplitude, _ = sine_fit(time, output, f_if, start, end)
+        pin, _ = sine_fit(time, wave["v(rf_in)"], f_rf, start, end)
+        gains.append(gain_db(amplitude, pin))
+    return tuple(gains)
