@@ -101,8 +101,8 @@ def main():
     corner = bench.Corner()
     table = search(corner)
     rejection = {code: measure.gain_db(entry["upper"][0], entry["lower"][0]) for code, entry in table.items()}
-    code = max(rejection, key=rejection.get)
-    spread = max((max(entry["upper"][1]) - min(entry["upper"][1])) / (sum(entry["upper"][1]) / 4) for entry in table.values())
+    code = measure.best_code(rejection)
+    spread = max(measure.spread(entry["upper"][1]) for entry in table.values())
     for each in CODES:
         print(f"search_irr_code{each}_db = {rejection[each]:.3f}")
     print(f"trim_code = {code}")

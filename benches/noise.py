@@ -92,7 +92,7 @@ def grouped(found):
     """Squared volts by block, leaving out the sub-terms that ngspice prints beside each device's own total."""
     totals = {}
     for generator, volts in found.items():
-        if generator == "total" or re.search(r"(_thermal|_1overf|\.(1overf|id|ig[bds]|rb\w+|rd|rg|rs))$", generator):
+        if generator == "total" or re.search(r"(_thermal|_1overf|\.(1overf|id|ig[bds]|rb(db|pb|pd|ps|sb)|rd|rg|rs))$", generator):
             continue
         totals[block_of(generator)] = totals.get(block_of(generator), 0.0) + volts ** 2
     return totals
@@ -138,11 +138,9 @@ def main():
     log = bench.run(corner.folder, "baseband", LINEAR_DECK.format(what="baseband", header=corner.header, netlist=corner.netlist, phase1=0, runs=runs))
     found = contributions(log)
     gain = conversion_gain(corner)
-    referred = 2 * source_density * gain ** 2 * BAND
-    baseband_terms = {block: squared / referred for block, squared in grouped(found).items()}
-    baseband_total = found["total"] ** 2 / referred
-
-    factor = rf_terms["total"] + baseband_total
+    baseband_terms = {block: measure.dsb_noise_factor(1, squared, BAND, source_density, gain) - 1 for block, squared in grouped(found).items()}
+    factor = measure.dsb_noise_factor(rf_terms["total"], found["total"] ** 2, BAND, source_density, gain)
+    baseband_total = factor - rf_terms["total"]
     print(f"conversion_gain_emf_db = {20 * math.log10(gain):.4f}")
     for block, term in sorted(rf_terms.items()):
         if block not in ("total", "rsource"):

@@ -154,18 +154,32 @@ def emf_for_dbm(power_dbm, resistance):
 
 # NOISE
 
-def noise_figure_dsb_db(source_density, output_total_density, conversion_gain):
-    """Double-sideband noise figure from output noise density and the source's own share.
+def dsb_noise_factor(rf_factor, baseband_squared_volts, bandwidth, source_density, gain):
+    """Double-sideband noise factor: the RF part's own factor plus the baseband noise over the source's share.
 
-    source_density: output noise (V^2/Hz) that the source resistor alone causes in one sideband;
-    output_total_density: all output noise (V^2/Hz); the source reaches the output through both sidebands,
-    so the DSB factor divides by twice the one-sideband share. conversion_gain is only checked for sign.
+    The source's noise reaches the IF through both sidebands, so its share at the output is
+    2 * source_density * gain**2 per hertz, with gain taken from the source EMF to the differential IF.
     """
-    if source_density <= 0 or output_total_density <= 0 or conversion_gain <= 0:
-        raise MeasureError("noise densities and gain must be positive")
-    if output_total_density < 2 * source_density:
-        raise MeasureError("total output noise is below the source's own share")
-    return 10 * math.log10(output_total_density / (2 * source_density))
+    if rf_factor < 1 or baseband_squared_volts < 0 or bandwidth <= 0 or source_density <= 0 or gain <= 0:
+        raise MeasureError("noise terms must be positive and the RF part's factor at least 1")
+    return rf_factor + baseband_squared_volts / bandwidth / (2 * source_density * gain ** 2)
+
+
+# TRIM
+
+def best_code(rejections):
+    """The trim code of highest image rejection; the lower code wins a tie."""
+    if not rejections:
+        raise MeasureError("the trim search gave no codes")
+    return max(sorted(rejections), key=lambda code: rejections[code])
+
+
+def spread(values):
+    """(largest - smallest) / mean of positive values."""
+    values = list(values)
+    if not values or min(values) <= 0:
+        raise MeasureError("a spread needs positive values")
+    return (max(values) - min(values)) / (sum(values) / len(values))
 
 
 # TWO-TONE RUN
