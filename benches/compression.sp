@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(if_p) v(if_n) v(rf_in)
-tran 5p 1600n
+tran 5p 1600n 0 20p
 wrdata compression.txt v(if_p) v(if_n) v(rf_in)
 .endc
 

@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(if_p) v(if_n) v(rf_in) v(ready) v(en) i(vdd) v(vdd)
-tran 5p 1u
+tran 5p 1u 0 20p
 let supply_mw = -i(vdd)*v(vdd)*1e3
 meas tran power_mw avg supply_mw from=600n to=1000n
 wrdata function.txt v(if_p) v(if_n) v(rf_in) v(ready) v(en)

@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(if_p) v(if_n)
-tran 5p {stop}
+tran 5p {stop} 0 20p
 wrdata gain.txt v(if_p) v(if_n)
 .endc
 .end

@@ -13,7 +13,7 @@ rsource rf_in 0 {r_source}
 
 .control
 save i(vdd) v(vdd) v(xtop.ph1) v(xtop.bias_en)
-tran 5p 300n
+tran 5p 300n 0 20p
 let supply_ua = -i(vdd)*1e6
 meas tran idd_ua avg supply_ua from=150n to=300n
 meas tran ph1_max_v max v(xtop.ph1) from=150n to=300n

@@ -12,6 +12,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(if_p) v(if_n) v(rf_in)
-tran 5p 1000n
+tran 5p 1000n 0 20p
 wrdata two_tone.txt v(if_p) v(if_n) v(rf_in)
 .endc

@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
+A second reading of the plan added four cases (R1 to R4 below). We keep every finding here with the test or run
+that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Separate high-pass sections on a1, a3 and low-pass sections on a2, a4, each loaded by R_S into the OTA
+       virtual ground, load the I and Q arms differently. That is an I/Q phase error of several degrees at the
+       typical corner, which the trim cannot remove since it only scales R1.
+     - fatal
+     - The combiner is a first-order RC polyphase stage. Node o_k takes R1 from a_k and C1 from a_(k-1), and all
+       four nodes drive equal R_S (o1 and o3 into the virtual grounds, o2 and o4 into vcm). Every arm sees the
+       same load, and the image nulls at w R1 C1 = 1 whatever the load.
+     - ``irr`` at every corner (``image_rejection``), ``irr_mismatch``, and the project row
+       ``arm_admittance_match`` from the combiner AC run inside ``irr``
+   * - 2
+     - The summer gain was taken as R_F/R_S, but each node drives R_S through R1/(1 + j). At ff_hot this left
+       12.5 dB against the 15 dB gain row.
+     - serious
+     - R_F (5.4 kohm) is sized against R_S + R1/(1 + j) = 1 kohm + 5 kohm/(1 + j).
+     - ``function`` at every corner (``conversion_gain``); the model comparison is pending
+       (``porphase:spec:model_agreement``)
+   * - 3
+     - With C_H returned to vcm, the RF current that leaves the switches flows through the vcm buffer, costing
+       1 to 2 dB of gain and putting RF on vcm.
+     - serious
+     - C_H returns to vss and R_H to vcm. vcm carries at least 20 pF of MIM, and its buffer's loop is in the
+       stability bench.
+     - ``function``, ``compression``, ``stability`` (``pm_vcm_deg``)
+   * - 4
+     - R1 C1 reaches 0.72 of nominal with res and cap low at -40 C, below the old trim range, and 8% steps did
+       not span it.
+     - serious
+     - Eight codes from 0.72 to 1.38 of nominal, with a code on the typical R1 C1 (see R4). The trim search
+       reports a code at an end of the range (``trim_at_end``).
+     - ``irr``; the crossing run is pending (``crossings``)
+   * - 5
+     - Powering up with en high never clears a counter-based sequencer, so its outputs stay unknown in Icarus
+       and could raise ready early on silicon.
+     - serious
+     - The sequence is a shift register fed by the synchronised en, each output the AND of every stage up to
+       its own, so any power-up state is flushed within the sequence length.
+     - ``function`` (the RTL acting through d_cosim); the Icarus reset case with en high at power-up is pending
+       (``logic``)
+   * - 6
+     - At 125 C the added noise grows by 398/300 and a fixed mirror current lets gm fall by a fifth, so the hot
+       noise figure reached the 10 dB row; a bench with its source resistor at the corner temperature hides
+       1.3 dB of it.
+     - serious
+     - The noise bench holds the source resistor at 290 K. ib_gm comes from a constant-gm core and rises with
+       temperature (see R3).
+     - ``noise`` at tt, ss_hot and ff_hot; ``function`` at ff_hot
+   * - 7
+     - The locked figures stability.pm_min_deg and flow.derate_pct had no bench that printed them.
+     - serious for CI
+     - The stability bench prints every loop's margin and the worst one. The flow script is pending.
+     - ``stability``; ``flow`` pending
+   * - 8
+     - A 1.2 us compression sweep from -45 to -15 dBm has steps too coarse to place P1dB.
+     - minor
+     - A -40 dBm reference, then -29 to -17 dBm in 2 dB steps of 175 ns, each fitted over its last IF period.
+     - ``compression``
+   * - 9
+     - A start-up run during a supply ramp cannot hold the OTA outputs at the rails, and 60 ns is short for the
+       33 pC that vcm needs.
+     - minor
+     - Start-up runs with the supply up and bias_en low, from all nodes at 0 V and again from the OTA outputs at
+       vdd. Bias and vcm get 100 ns in the sequence.
+     - ``startup``, ``function`` (``wake_ns``)
+   * - 10
+     - ss_cold has the highest gain, so the OTA output nears its swing limit before -22 dBm there.
+     - minor
+     - The OTA is designed linear to +-0.35 V a side and the gain spread over corners is watched.
+     - ``compression`` at ss_cold
+   * - R1
+     - The binding rows are judged on schematics, while the requirements hold them on the extracted core.
+       Unequal wiring on a1 to a4 or o1 to o4 could cost 3 dB of image rejection that no row would see.
+     - serious
+     - Once switch_bank and combiner are drawn, every whole-circuit deck of a binding row takes their extracted
+       netlists. Until then the rows stay schematic figures and the layout rows stay pending.
+     - pending: ``switch_bank`` and ``combiner`` layout
+   * - R2
+     - ready comes from a fixed count, and no row compares it with the settled IF, so ready could rise before
+       the output has settled at a slow corner.
+     - serious
+     - The function bench prints ``ready_margin_ns`` (ready less wake-up) and the project row
+       ``ready_after_settling`` fails at any corner where it is negative. The ready count is set from the
+       slowest corner.
+     - ``function`` at every corner (``ready_after_settling``)
+   * - R3
+     - A bias block of plain mirrors from a fixed 20 uA copies a flat current, so gm falls 20 to 25% from 27 to
+       125 C and the hot noise figure passes 10 dB.
+     - serious
+     - iref stays 20 uA at every corner. ib_gm comes from a constant-gm core in the bias block (its current
+       rises as mobility falls), with a start-up circuit that the start-up and stability benches include.
+     - ``startup``, ``stability``, ``noise`` at ss_hot and ff_hot
+   * - R4
+     - Eight equal steps over 0.72 to 1.38 put the typical R1 C1 on an edge between codes, about 4% from the
+       nearest, which caps image rejection near 34 dB at the typical corner.
+     - serious
+     - Code 4 sits on the typical R1 C1. Three steps of 9.4% reach 0.72 below it and four of 7.2% reach 1.38
+       above it, so the worst residual is 4.7%.
+     - ``irr`` at tt (``search_irr_code4_db``), ``irr_mismatch``
+
+Cases worked through that hold: the Johnson loop keeps its phase order from any of its four states, so
+releasing div_rst at any LO phase cannot flip the sideband; en low as an asynchronous clear meets recovery,
+because every cleared flop but the first synchroniser stage already has its clear value at D; the gated LO
+receivers draw no supply current from a running LO; the power budget closes near 15 mW against 24 mW.
