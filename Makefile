@@ -28,3 +28,18 @@ build/sequencer_smoke.vvp: rtl/sequencer.sv tests/logic/sequencer_smoke.sv | bui
 
 logic_smoke: build/sequencer_smoke.vvp
 	vvp -n $<
+
+# MAIN JOB AND TESTS
+.PHONY: function test signoff
+function: logic
+	signoff sim signoff/porphase.toml function --corner tt
+
+# Every configuration in signoff/ is run whole; the pending list is printed first so the log shows what is open.
+signoff: logic
+	cat signoff/pending
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+test: logic
+	$(PYTHON) -m pytest -q
+	$(MAKE) logic_smoke
+	$(MAKE) signoff

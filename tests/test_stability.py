@@ -1,0 +1,149 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("stability", ROOT / "benches" / "stability.py")
+stability = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stability)
+
+FREQUENCY = np.logspace(2, 10, 2001)
+Z_OUT, Z_LOAD = 100.0, 10e3
+
+
+def two_pole(gain, first, second):
+    s = 2j * np.pi * FREQUENCY
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def analytic_margin(gain, first, second):
+    """180 - atan(fc/p1) - atan(fc/p2), with fc found by bisection on |T| = 1."""
+    def magnitude(f):
+        return gain / np.sqrt((1 + (f / first) ** 2) * (1 + (f / second) ** 2))
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return 180 - np.degrees(np.arctan(low / first) + np.arctan(low / second))
+
+
+def probe_runs(differential, common):
+    """Both Tian runs of two breaks: driver a_k = Thevenin of the two controlling voltages behind Z_OUT, load Z_LOAD at b_k.
+
+    Rows are v(driving), v(loaded) and i(vprobe), which flows from the load side to the driving side, as ngspice gives it.
+    """
+    runs = {}
+    for name, signs in (("dm", (1, -1)), ("cm", (1, 1))):
+        for kind in ("voltage", "current"):
+            parts = [np.zeros((3, len(FREQUENCY)), complex) for _ in range(2)]
+            for index in range(len(FREQUENCY)):
+                dm, cm = differential[index], common[index]
+                # Unknowns: va_p va_n vb_p vb_n j_p j_n, with j the current from a to b through the probe.
+                matrix = np.zeros((6, 6), complex)
+                right = np.zeros(6, complex)
+                for k, sign in enumerate(signs):
+                    matrix[k, 2 + k], matrix[k, k] = 1, -1
+                    right[k] = sign if kind == "voltage" else 0
+                for k, polarity in enumerate((1, -1)):
+                    row = 2 + k
+                    matrix[row, k] = -1 / Z_OUT
+                    matrix[row, 4 + k] = -1
+                    matrix[row, 2] += -(polarity * dm / 2 + cm / 2) / Z_OUT
+                    matrix[row, 3] += -(-polarity * dm / 2 + cm / 2) / Z_OUT
+                    row = 4 + k
+                    matrix[row, 4 + k] = 1
+                    matrix[row, 2 + k] = -1 / Z_LOAD
+                    right[row] = -signs[k] if kind == "current" else 0
+                solved = np.linalg.solve(matrix, right)
+                for k in range(2):
+                    parts[k][:, index] = solved[k], solved[2 + k], -solved[4 + k]
+            runs[name, kind] = parts
+    return runs
+
+
+def test_two_pole_loop_margin_matches_the_analytic_one():
+    loop = two_pole(1000, 1e4, 1e7)
+    runs = probe_runs(loop, np.zeros_like(loop))
+    measured = stability.tian_loop_gain(runs["dm", "voltage"], runs["dm", "current"], (1, -1))
+    assert np.allclose(measured, loop * Z_LOAD / (Z_OUT + Z_LOAD), rtol=1e-9)
+    margin = stability.phase_margin(FREQUENCY, measured)
+    assert margin == pytest.approx(analytic_margin(1000 * Z_LOAD / (Z_OUT + Z_LOAD), 1e4, 1e7), abs=0.1)
+    assert margin == pytest.approx(52.1, abs=0.3)
+
+
+def test_common_and_differential_projections_are_not_mixed():
+    differential, common = two_pole(1000, 1e4, 1e7), two_pole(30, 1e5, 3e8)
+    runs = probe_runs(differential, common)
+    dm = stability.tian_loop_gain(runs["dm", "voltage"], runs["dm", "current"], (1, -1))
+    cm = stability.tian_loop_gain(runs["cm", "voltage"], runs["cm", "current"], (1, 1))
+    share = Z_LOAD / (Z_OUT + Z_LOAD)
+    assert np.allclose(dm, differential * share, rtol=1e-9)
+    assert np.allclose(cm, common * share, rtol=1e-9)
+    assert stability.phase_margin(FREQUENCY, cm) > stability.phase_margin(FREQUENCY, dm) + 30
+
+
+def test_doubled_gain_lowers_the_margin():
+    single = stability.phase_margin(FREQUENCY, two_pole(1000, 1e4, 1e7))
+    double = stability.phase_margin(FREQUENCY, two_pole(2000, 1e4, 1e7))
+    assert single - double > 3
+
+
+def test_worst_margin_in_both_orders():
+    assert stability.worst({"pm_ota_dm_deg": 62.0, "pm_vcm_deg": 48.5}) == 48.5
+    assert stability.worst({"pm_vcm_deg": 48.5, "pm_ota_dm_deg": 62.0}) == 48.5
+    assert stability.worst({"pm_ota_cm_deg": 71.0, "pm_ota_dm_deg": 70.9}) == 70.9
+
+
+def test_no_margin_fails():
+    with pytest.raises(stability.BenchError):
+        stability.worst({})
+    with pytest.raises(stability.BenchError):
+        stability.worst({"pm_ota_dm_deg": float("nan")})
+
+
+def test_positive_feedback_and_no_crossing_fail():
+    with pytest.raises(stability.BenchError, match="not negative feedback"):
+        stability.phase_margin(FREQUENCY, -two_pole(1000, 1e4, 1e7))
+    with pytest.raises(stability.BenchError, match="never reaches unity"):
+        stability.phase_margin(FREQUENCY, two_pole(0.5, 1e4, 1e7))
+
+
+def test_missing_and_garbled_output_fail(tmp_path):
+    with pytest.raises(stability.BenchError, match="missing"):
+        stability.read_run(tmp_path / "absent.txt", 1)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(stability.BenchError):
+        stability.read_run(empty, 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("frequency v(a) v(b)\n1e3 0.5 oops\n")
+    with pytest.raises(stability.BenchError):
+        stability.read_run(garbled, 1)
+    short = tmp_path / "short.txt"
+    short.write_text("header\n" + "\n".join("1e3 1 0 1 0" for _ in range(20)))
+    with pytest.raises(stability.BenchError, match="columns"):
+        stability.read_run(short, 1)
+    infinite = tmp_path / "infinite.txt"
+    infinite.write_text("header\n" + "\n".join("1e3 1 0 nan 0 1 0" for _ in range(20)))
+    with pytest.raises(stability.BenchError, match="finite"):
+        stability.read_run(infinite, 1)
+
+
+def test_break_moves_only_the_listed_terminals():
+    cells = stability.subcircuits(
+        ".subckt amp vdd vss in out\n"
+        "xdrive out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        "xload vdd bias out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+        "xres out in vss sky130_fd_pr__res_high_po w=1 l=10\n"
+        ".ends amp\n")
+    name, ports, extra, text = stability.broken_copy("amp", cells, [("out", 1)], ["xdrive"])
+    assert extra == ["out_break"]
+    assert "xdrive out_break in vss vss" in text
+    assert "xload vdd bias out vdd" in text and "xres out in vss" in text
+    assert text.startswith(f".subckt {name} vdd vss in out out_break")
+    with pytest.raises(stability.BenchError):
+        stability.broken_copy("amp", cells, [("out", 1)], ["xmissing"])
+    with pytest.raises(stability.BenchError):
+        stability.broken_copy("amp", cells, [("bias", 1)], ["xdrive"])
