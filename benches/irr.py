@@ -58,6 +58,7 @@ vprobe{k} a{k} c{k} 0"""
 TONE_DECK = """irr tone run
 .include {header}
 {netlist}
+.include {kit_cells}
 {top}
 {sequencer}
 .include {fixture}
@@ -65,7 +66,7 @@ TONE_DECK = """irr tone run
 .param t_en=2n
 .include {two_tone}
 .end
-
+"""
 
 
 def search(corner):
@@ -91,7 +92,7 @@ def tone_gains(corner, code):
     text = TONE_DECK.format(
         header=corner.header, netlist=bench.include(corner.netlist, folder), top=bench.include(bench.ROOT / "cells/porphase.spice", folder),
         sequencer=bench.include(bench.ROOT / "cells/sequencer_cosim.spice", folder), fixture=bench.ROOT / "benches/fixture.spice",
-        two_tone=bench.ROOT / "benches/two_tone.spice", code=code)
+        two_tone=bench.ROOT / "benches/two_tone.spice", kit_cells=bench.KIT_CELLS, code=code)
     bench.run(folder, f"tones_code{code}", text)
     (folder / "two_tone.txt").replace(folder / f"two_tone_code{code}.txt")
     return measure.two_tone_gains(folder / f"two_tone_code{code}.txt", corner.number("f_lo"), corner.number("f_if"))

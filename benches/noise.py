@@ -50,6 +50,7 @@ destroy all"""
 GAIN_DECK = """noise: conversion gain from the source EMF
 .include {header}
 {netlist}
+.include {kit_cells}
 {top}
 {sequencer}
 .include {fixture}
@@ -105,7 +106,7 @@ def conversion_gain(corner):
     text = GAIN_DECK.format(
         header=corner.header, netlist=bench.include(corner.netlist, folder), top=bench.include(bench.ROOT / "cells/porphase.spice", folder),
         sequencer=bench.include(bench.ROOT / "cells/sequencer_cosim.spice", folder), fixture=bench.ROOT / "benches/fixture.spice",
-        emf=emf, f_rf=corner.number("f_lo") / 2 + f_if, stop=GAIN_STOP)
+        kit_cells=bench.KIT_CELLS, emf=emf, f_rf=corner.number("f_lo") / 2 + f_if, stop=GAIN_STOP)
     bench.run(folder, "gain", text)
     wave = measure.read_table(folder / "gain.txt", ["time", "v(if_p)", "v(if_n)"])
     start, stop = measure.last_periods(wave["time"][-1], f_if, 1)

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERRORS = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no such vector|.*failed\s*$)")
 
 

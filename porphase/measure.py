@@ -84,27 +84,28 @@ def image_rejection_db(wanted_gain_db, image_gain_db):
 
 
 def wake_time(time, signal, frequency, final_amplitude, start, limit_db=1.0, step=None):
-    """First time after which every one-period fit ending there lies within limit_db of final_amplitude.
+    """First time after which every one-period fit centred there lies within limit_db of final_amplitude.
 
-    Each fit covers the IF period that ends at its time, so the figure is the end of the first good window.
-    Returns the time since start. A signal that never stays within the limit raises.
+    Each amplitude is fitted over the IF period centred on its time stamp, so a step in the envelope reads
+    within 1 dB some 40 ns after it at 10 MHz. Returns the time since start. A signal that never stays within
+    the limit raises.
     """
     period = 1 / frequency
     step = step or period / 20
-    ends = np.arange(start + period, time[-1] + step / 2, step)
-    ends = ends[ends <= time[-1]]
-    if ends.size < 2:
+    centres = np.arange(start + period / 2, time[-1] - period / 2 + step / 2, step)
+    centres = centres[centres + period / 2 <= time[-1]]
+    if centres.size < 2:
         raise MeasureError("the run is too short to follow the IF envelope")
     if final_amplitude <= 0:
         raise MeasureError("the final amplitude must be positive")
     inside = []
-    for end in ends:
-        amplitude, _ = sine_fit(time, signal, frequency, end - period, end)
+    for centre in centres:
+        amplitude, _ = sine_fit(time, signal, frequency, centre - period / 2, centre + period / 2)
         inside.append(amplitude > 0 and abs(20 * math.log10(amplitude / final_amplitude)) <= limit_db)
     if not inside[-1]:
         raise MeasureError("the IF amplitude is not within the limit at the end of the run")
     last_bad = max((index for index, good in enumerate(inside) if not good), default=-1)
-    return ends[last_bad + 1] - start
+    return centres[last_bad + 1] - start
 
 
 def crossing_time(time, signal, level, rising=True, after=0.0):

@@ -81,8 +81,8 @@ def test_wake_time_known_answer():
     time, signal = wake_signal([0, 300e-9, 300.1e-9, 1e-6], [0.0, 0.0, 0.2, 0.2])
     wake = measure.wake_time(time, signal, F_IF, 0.2, start=20e-9)
     # A one-period fit that holds the step for a share s of its length reads about s of the amplitude, so the
-    # first good window ends some 90 ns after the step.
-    assert 300e-9 + 80e-9 - 20e-9 < wake < 300e-9 + 100e-9 - 20e-9
+    # first good window is centred some 40 ns after the step.
+    assert 300e-9 + 30e-9 - 20e-9 < wake < 300e-9 + 50e-9 - 20e-9
 
 
 def test_wake_time_takes_the_last_bad_window_in_either_order():
@@ -91,8 +91,8 @@ def test_wake_time_takes_the_last_bad_window_in_either_order():
     late_rise = wake_signal([0, 600e-9, 600.1e-9, 1e-6], [0, 0, 0.2, 0.2])
     first = measure.wake_time(*early_dip, F_IF, 0.2, start=0)
     second = measure.wake_time(*late_rise, F_IF, 0.2, start=0)
-    assert 680e-9 < first < 700e-9
-    assert 680e-9 < second < 700e-9
+    assert 625e-9 < first < 650e-9
+    assert 625e-9 < second < 650e-9
 
 
 def test_wake_time_fails_when_never_settled():
