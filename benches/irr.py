@@ -46,8 +46,8 @@ end
 .end
 """
 ARM = """varm{k} s{k} vcm dc 0 ac 1 {phase}
-xrh{k}a s{k} a{k} 0 sky130_fd_pr__res_high_po w=4 l=11.05
-xrh{k}b s{k} a{k} 0 sky130_fd_pr__res_high_po w=4 l=11.05
+xrh{k}a s{k} a{k} 0 sky130_fd_pr__res_high_po w=4 l=17.21
+xrh{k}b s{k} a{k} 0 sky130_fd_pr__res_high_po w=4 l=17.21
 xch{k}a a{k} 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xch{k}b a{k} 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xch{k}c a{k} 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -23,16 +23,16 @@ xsw3 sw ph3 a3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 p
 xsw4 sw ph4 a4 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
 
 * ARMS
-* R_H = 500 ohm as two 1 kohm strips in parallel for matching area; C_H = 6 x 0.82 pF to vss so the RF current never
+* R_H = 750 ohm as two 1.5 kohm strips in parallel for matching area; C_H = 6 x 0.82 pF to vss so the RF current never
 * reaches vcm.
-xrh1a a1 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-xrh1b a1 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-xrh2a a2 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-xrh2b a2 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-xrh3a a3 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-xrh3b a3 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-xrh4a a4 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-xrh4b a4 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
+xrh1a a1 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh1b a1 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh2a a2 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh2b a2 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh3a a3 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh3b a3 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh4a a4 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh4b a4 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
 
 xch1a a1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xch1b a1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
