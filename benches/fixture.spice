@@ -4,8 +4,10 @@
 .param l_ext=10n r_ext={2*3.14159265*f_lo/2*l_ext/q_ext}
 
 * SUPPLY AND REFERENCE
+* The 20 uA reference comes from its own rail, so i(vdd) is the macro's supply current alone.
 vdd vdd 0 {vdd}
-iref vdd iref dc 20u
+vreference reference 0 {vdd}
+iref reference iref dc 20u
 
 * LO AND SEQUENCER CLOCKS
 * Complementary rail-to-rail LO from 50 ohm with 30 ps edges; clk_seq and en as logic edges from 50 ohm.

@@ -55,18 +55,9 @@ xch{k}d a{k} 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xch{k}e a{k} 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xch{k}f a{k} 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 vprobe{k} a{k} c{k} 0"""
-TONE_DECK = """irr tone run
-.include {header}
-{netlist}
-.include {kit_cells}
-{top}
-{sequencer}
-.include {fixture}
-.param trim_code={code}
+TONE_BODY = """.param trim_code={code}
 .param t_en=2n
-.include {two_tone}
-.end
-"""
+.include {two_tone}"""
 
 
 def search(corner):
@@ -89,10 +80,7 @@ def search(corner):
 def tone_gains(corner, code):
     """Wanted and image gains at one trim code, from one run whose tone moves to the image half way."""
     folder = corner.folder
-    text = TONE_DECK.format(
-        header=corner.header, netlist=bench.include(corner.netlist, folder), top=bench.include(bench.ROOT / "cells/porphase.spice", folder),
-        sequencer=bench.include(bench.ROOT / "cells/sequencer_cosim.spice", folder), fixture=bench.ROOT / "benches/fixture.spice",
-        two_tone=bench.ROOT / "benches/two_tone.spice", kit_cells=bench.KIT_CELLS, code=code)
+    text = bench.whole_circuit(corner, "irr tone run", TONE_BODY.format(code=code, two_tone=bench.ROOT / "benches/two_tone.spice"))
     bench.run(folder, f"tones_code{code}", text)
     (folder / "two_tone.txt").replace(folder / f"two_tone_code{code}.txt")
     return measure.two_tone_gains(folder / f"two_tone_code{code}.txt", corner.number("f_lo"), corner.number("f_if"))
@@ -119,7 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, measure.MeasureError) as error:
-        sys.exit(f"irr: {error}")
+    bench.main(main, "irr")

@@ -47,14 +47,7 @@ NOISE_RUN = """noise {output} vrf lin 3 {low} {centre} {high} 1
 setplot noise2
 print all
 destroy all"""
-GAIN_DECK = """noise: conversion gain from the source EMF
-.include {header}
-{netlist}
-.include {kit_cells}
-{top}
-{sequencer}
-.include {fixture}
-.param t_en=2n
+GAIN_BODY = """.param t_en=2n
 vrf rf_emf 0 dc 0 sin(0 {emf} {f_rf})
 rsource rf_emf rf_in {{r_source}}
 .control
@@ -64,9 +57,7 @@ option numdgt=8
 save v(if_p) v(if_n)
 tran 5p {stop} 0 20p
 wrdata gain.txt v(if_p) v(if_n)
-.endc
-.end
-"""
+.endc"""
 GAIN_STOP = 550e-9
 
 
@@ -103,10 +94,8 @@ def conversion_gain(corner):
     """|IF differential / source EMF| for the wanted tone, from the whole circuit waking up from en."""
     folder, f_if = corner.folder, corner.number("f_if")
     emf = measure.emf_for_dbm(-40, corner.number("r_source"))
-    text = GAIN_DECK.format(
-        header=corner.header, netlist=bench.include(corner.netlist, folder), top=bench.include(bench.ROOT / "cells/porphase.spice", folder),
-        sequencer=bench.include(bench.ROOT / "cells/sequencer_cosim.spice", folder), fixture=bench.ROOT / "benches/fixture.spice",
-        kit_cells=bench.KIT_CELLS, emf=emf, f_rf=corner.number("f_lo") / 2 + f_if, stop=GAIN_STOP)
+    body = GAIN_BODY.format(emf=emf, f_rf=corner.number("f_lo") / 2 + f_if, stop=GAIN_STOP)
+    text = bench.whole_circuit(corner, "noise: conversion gain from the source EMF", body)
     bench.run(folder, "gain", text)
     wave = measure.read_table(folder / "gain.txt", ["time", "v(if_p)", "v(if_n)"])
     start, stop = measure.last_periods(wave["time"][-1], f_if, 1)
@@ -154,7 +143,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, measure.MeasureError) as error:
-        sys.exit(f"noise: {error}")
+    bench.main(main, "noise")

@@ -53,8 +53,11 @@ xsusn start n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xsukick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ pulls the PMOS gates down until n1 rises
 
 * IB_GM SOURCE
-xm5a xgm vbp vddb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 2 units, 50 uA at 27 C
-xm5b xgm vbp vddb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Half of ib_gm is a copy of the constant-gm core and half a copy of iref. The core alone fell to 28 uA at
+* ss_cold, where res high and the cold mobility both cut it, and the transconductor lost 3 dB of gm; the fixed
+* half halves that swing and still lets ib_gm rise with temperature.
+xm5a xgm vbp vddb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 1 unit, 25 uA at 27 C
+xm6 xgm vbpf vddb vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58    $ 1.25 units of iref, 25 uA
 xm5c ib_gm vcp xgm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74    $ wide cascode for the 1.2 V load at 1.62 V
 
 * VCM REFERENCE DIVIDER

@@ -110,89 +110,97 @@ Xq2_p4 q2 q2_y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd
 Xq2_n4 q2 clk2 q2_s4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xq2_n5 q2_s4 q2_y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* SWITCH ENABLE
+Xswoff_p sw_off sw_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the sequencer pin
+Xswoff_n sw_off sw_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xswon_p sw_on sw_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, holds the supply in power-down; eight gate pairs
+Xswon_n sw_on sw_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * LATE COPIES
 * A falling late copy starts a phase and a rising one ends the phase before it. Starts come two stages
 * after the clock edge (core output rise), ends one stage after it (core output fall), so neighbouring
-* phases never overlap.
-Xlate_q1_late_p q1_late q1b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hvt, holds the supply in power-down
-Xlate_q1_late_n q1_late q1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fall starts the phase
-Xlate_q1b_late_p q1b_late q1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_q1b_late_n q1b_late q1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_q2_late_p q2_late q2b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_q2_late_n q2_late q2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_q2b_late_p q2b_late q2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_q2b_late_n q2b_late q2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* phases never overlap. Each copy is a NAND with sw_on, so all four sit high while sw_en is low and every
+* NOR output is held low without a third pfet in its pull-up.
+Xq1_late_p q1_late q1b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hvt slows phase ends at the slow cold corner as the hvt pull-ups slow phase starts
+Xq1_late_pen q1_late sw_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static hold only
+Xq1_late_n q1_late q1b q1_late_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data next to the output; the enable is static
+Xq1_late_nen q1_late_s sw_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* SWITCH ENABLE
-Xswen_p sw_off sw_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswen_n sw_off sw_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq1b_late_p q1b_late q1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xq1b_late_pen q1b_late sw_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xq1b_late_n q1b_late q1 q1b_late_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xq1b_late_nen q1b_late_s sw_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NOR3 GATING
-* The input that starts the phase sits next to the output, sw_off next to the supply.
-Xnor1_pa nor1_s1 sw_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hvt, holds the supply in power-down
-Xnor1_pb nor1_s2 q1_late nor1_s1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor1_pc nor1 q2_late nor1_s2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor1_na nor1 sw_off vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor1_nb nor1 q1_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor1_nc nor1 q2_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xq2_late_p q2_late q2b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xq2_late_pen q2_late sw_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xq2_late_n q2_late q2b q2_late_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xq2_late_nen q2_late_s sw_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Xnor2_pa nor2_s1 sw_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnor2_pb nor2_s2 q2_late nor2_s1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor2_pc nor2 q1b_late nor2_s2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor2_na nor2 sw_off vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor2_nb nor2 q2_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor2_nc nor2 q1b_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xq2b_late_p q2b_late q2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xq2b_late_pen q2b_late sw_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xq2b_late_n q2b_late q2 q2b_late_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xq2b_late_nen q2b_late_s sw_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Xnor3_pa nor3_s1 sw_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnor3_pb nor3_s2 q1b_late nor3_s1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor3_pc nor3 q2b_late nor3_s2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor3_na nor3 sw_off vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor3_nb nor3 q1b_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor3_nc nor3 q2b_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* NOR GATING
+* The input that starts the phase sits next to the output. In power-down both pfets are off in series.
+Xnor1_pa nor1_s q1_late vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnor1_pb nor1 q2_late nor1_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ svt two-stack, so the phase start tracks the nfet stages
+Xnor1_na nor1 q1_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ phase end, sets the tt gap with pre_n
+Xnor1_nb nor1 q2_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-Xnor4_pa nor4_s1 sw_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnor4_pb nor4_s2 q2b_late nor4_s1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor4_pc nor4 q1_late nor4_s2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xnor4_na nor4 sw_off vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor4_nb nor4 q2b_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xnor4_nc nor4 q1_late vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xnor2_pa nor2_s q2_late vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnor2_pb nor2 q1b_late nor2_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnor2_na nor2 q2_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnor2_nb nor2 q1b_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+Xnor3_pa nor3_s q1b_late vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnor3_pb nor3 q2b_late nor3_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnor3_na nor3 q1b_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnor3_nb nor3 q2b_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+Xnor4_pa nor4_s q2b_late vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnor4_pb nor4 q1_late nor4_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xnor4_na nor4 q2b_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnor4_nb nor4 q1_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PHASE DRIVERS
-* Taper of about three per stage into 0.25 pF; the pfets that hold the supply in power-down are hvt.
-Xbufa1_p bufa1 nor1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Taper of about three per stage into 0.25 pF. Every pfet in the chain is hvt, bufb and drv because they
+* hold the supply in power-down, bufa and pre so that the turn-off path slows with the turn-on path at the
+* slow cold corner.
+Xbufa1_p bufa1 nor1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt for tracking, not leakage
 Xbufa1_n bufa1 nor1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbufb1_p bufb1 bufa1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ hvt
 Xbufb1_n bufb1 bufa1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xpre1_p pre1 bufb1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
-Xpre1_n pre1 bufb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xdrv1_p ph1 pre1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=44 l=0.15 nf=8 ad=7.178 as=7.178 pd=52.11 ps=52.11 $ hvt, full supply across it in power-down
+Xpre1_p pre1 bufb1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87 $ hvt for tracking, not leakage
+Xpre1_n pre1 bufb1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow on purpose: delays the phase start by nearly the same time at every corner
+Xdrv1_p ph1 pre1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=46 l=0.15 nf=8 ad=7.504 as=7.504 pd=54.36 ps=54.36 $ hvt, full supply across it in power-down; width sets the ff gap and rise
 Xdrv1_n ph1 pre1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ switch gate 0.25 pF
 
-Xbufa2_p bufa2 nor2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbufa2_p bufa2 nor2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbufa2_n bufa2 nor2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbufb2_p bufb2 bufa2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xbufb2_n bufb2 bufa2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xpre2_p pre2 bufb2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
-Xpre2_n pre2 bufb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xdrv2_p ph2 pre2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=44 l=0.15 nf=8 ad=7.178 as=7.178 pd=52.11 ps=52.11
+Xpre2_p pre2 bufb2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
+Xpre2_n pre2 bufb2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdrv2_p ph2 pre2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=46 l=0.15 nf=8 ad=7.504 as=7.504 pd=54.36 ps=54.36
 Xdrv2_n ph2 pre2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 
-Xbufa3_p bufa3 nor3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbufa3_p bufa3 nor3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbufa3_n bufa3 nor3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbufb3_p bufb3 bufa3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xbufb3_n bufb3 bufa3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xpre3_p pre3 bufb3 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
-Xpre3_n pre3 bufb3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xdrv3_p ph3 pre3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=44 l=0.15 nf=8 ad=7.178 as=7.178 pd=52.11 ps=52.11
+Xpre3_p pre3 bufb3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
+Xpre3_n pre3 bufb3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdrv3_p ph3 pre3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=46 l=0.15 nf=8 ad=7.504 as=7.504 pd=54.36 ps=54.36
 Xdrv3_n ph3 pre3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 
-Xbufa4_p bufa4 nor4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbufa4_p bufa4 nor4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbufa4_n bufa4 nor4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbufb4_p bufb4 bufa4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xbufb4_n bufb4 bufa4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xpre4_p pre4 bufb4 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
-Xpre4_n pre4 bufb4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xdrv4_p ph4 pre4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=44 l=0.15 nf=8 ad=7.178 as=7.178 pd=52.11 ps=52.11
+Xpre4_p pre4 bufb4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
+Xpre4_n pre4 bufb4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdrv4_p ph4 pre4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=46 l=0.15 nf=8 ad=7.504 as=7.504 pd=54.36 ps=54.36
 Xdrv4_n ph4 pre4 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 
 .ends lo_generator

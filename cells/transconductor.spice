@@ -13,7 +13,7 @@ xcin_p3 rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ib_gm comes from the bias block and rises with temperature; the 1:50 mirror carries it into the inverter.
 * Unit fingers of 1 um on both sides keep the ratio.
 xmdiode ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
-xrbias_n ib_gm gate_n vss sky130_fd_pr__res_high_po w=0.35 l=10     $ about 10 kohm: keeps the RF off the mirror, and with the 2.8 pF on gate_n settles in 3 x 28 ns
+xrbias_n ib_gm gate_n vss sky130_fd_pr__res_high_po w=0.35 l=5     $ about 5 kohm: settles the 2.8 pF on gate_n in 3 x 14 ns, and its noise at the gate is 3% of the source's
 xmoff_n gate_n bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmoff_d ib_gm bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -41,7 +41,7 @@ xmp6 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09
 xmp7 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
 xmp8 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
 * Self-bias feed: the pfet is diode-connected at DC only.
-xrbias_p out gate_p vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrbias_p out gate_p vss sky130_fd_pr__res_high_po w=0.35 l=5
 * Pulls the pfet gate up in power-down, so the floating output cannot bias it on through the feed.
 xmoff_p gate_p bias_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,6 +55,24 @@ def include(path, folder):
     """A project file's text, ready to paste into a deck run from folder."""
     text = Path(path).read_text().replace("$ROOT", str(ROOT))
     return cosim_lines(text, folder)
+
+
+def whole_circuit(corner, title, body):
+    """A deck of the whole circuit from en, with the co-simulated sequencer and the benches' fixture, then body."""
+    folder = corner.folder
+    return "\n".join([
+        title, f".include {corner.header}", include(corner.netlist, folder), f".include {KIT_CELLS}",
+        include(ROOT / "cells/porphase.spice", folder), include(ROOT / "cells/sequencer_cosim.spice", folder),
+        f".include {ROOT / 'benches/fixture.spice'}", body, ".end", ""])
+
+
+def main(function, name):
+    """Run a command bench's main, turning a failed simulation or measurement into a non-zero exit."""
+    from porphase import measure
+    try:
+        function()
+    except (SimulationError, measure.MeasureError) as error:
+        sys.exit(f"{name}: {error}")
 
 
 def run(folder, name, body, minutes=30):

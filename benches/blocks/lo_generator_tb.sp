@@ -99,6 +99,8 @@ Cwire4 ph4 vss 20f
 .meas tran duty2 param='(fall2-rise2-tdiv*floor((fall2-rise2)/tdiv))/tdiv'
 .meas tran duty3 param='(fall3-rise3-tdiv*floor((fall3-rise3)/tdiv))/tdiv'
 .meas tran duty4 param='(fall4-rise4-tdiv*floor((fall4-rise4)/tdiv))/tdiv'
+.meas tran duty_min param='min(min(duty1,duty2),min(duty3,duty4))'
+.meas tran duty_max param='max(max(duty1,duty2),max(duty3,duty4))'
 
 * NON-OVERLAP
 * Time from a phase falling to the next one rising, wrapped into half a period either side; must be positive.
