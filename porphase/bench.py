@@ -8,7 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-ERRORS = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no such vector|.*failed\s*$)")
+# ngspice warns "Dynamic gmin stepping failed" and then goes on to source stepping, so only a measure that printed
+# "failed", or an error, voids a run.
+ERRORS = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no such vector|\s*\w+\s*=\s*failed\s*$)")
 
 
 class SimulationError(RuntimeError):

@@ -56,3 +56,9 @@ def test_value_reads_the_last_print_and_fails_when_absent():
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(bench.SimulationError):
         bench.run(tmp_path, "broken", "broken deck\nr1 a 0 undefined_model\n.op\n")
+
+
+def test_a_gmin_warning_is_no_error_but_a_failed_measure_is():
+    assert not bench.ERRORS.search("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n")
+    assert bench.ERRORS.search("idd_avg = failed\n")
+    assert bench.ERRORS.search("Error: unknown subckt: x1\n")
