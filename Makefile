@@ -30,8 +30,11 @@ logic_smoke: build/sequencer_smoke.vvp
 	vvp -n $<
 
 # MAIN JOB AND TESTS
-.PHONY: function test signoff
-function: logic
+.PHONY: setup function test signoff
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+function: setup logic
 	signoff sim signoff/porphase.toml function --corner tt
 
 # Every configuration in signoff/ is run whole; the pending list is printed first so the log shows what is open.
@@ -39,7 +42,7 @@ signoff: logic
 	cat signoff/pending
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
-test: logic
+test: setup logic
 	$(PYTHON) -m pytest -q
 	$(MAKE) logic_smoke
 	$(MAKE) signoff
