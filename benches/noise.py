@@ -43,7 +43,7 @@ xota vdd 0 vg_p vg_n if_p if_n vcm ib_ota bias_en ota
 .endc
 .end
 """
-NOISE_RUN = """noise {output} vrf lin 3 {low} {centre} {high} 1
+NOISE_RUN = """noise {output} vrf lin 3 {low} {high} 1
 setplot noise2
 print all
 destroy all"""
@@ -109,7 +109,7 @@ def main():
     source_density = 4 * BOLTZMANN * SOURCE_KELVIN * corner.number("r_source")
 
     # RF PART
-    runs = "\n".join(NOISE_RUN.format(output="v(lx)", low=f - BAND / 2, centre=f, high=f + BAND / 2) for f in (f_lo / 2 + f_if, f_lo / 2 - f_if))
+    runs = "\n".join(NOISE_RUN.format(output="v(lx)", low=f - BAND / 2, high=f + BAND / 2) for f in (f_lo / 2 + f_if, f_lo / 2 - f_if))
     log = bench.run(corner.folder, "rf", LINEAR_DECK.format(what="RF part", header=corner.header, netlist=corner.netlist, phase1="{vdd}", runs=runs))
     sidebands = re.split(r"(?m)^(?=onoise_total\s*=)", log)[1:]
     if len(sidebands) != 2:
@@ -124,7 +124,7 @@ def main():
         rf_terms["total"] = rf_terms.get("total", 0.0) + (found["total"] / found["rsource"]) ** 2 / 2
 
     # BASEBAND
-    runs = NOISE_RUN.format(output="v(if_p,if_n)", low=f_if - BAND / 2, centre=f_if, high=f_if + BAND / 2)
+    runs = NOISE_RUN.format(output="v(if_p,if_n)", low=f_if - BAND / 2, high=f_if + BAND / 2)
     log = bench.run(corner.folder, "baseband", LINEAR_DECK.format(what="baseband", header=corner.header, netlist=corner.netlist, phase1=0, runs=runs))
     found = contributions(log)
     gain = conversion_gain(corner)

@@ -5,7 +5,6 @@ xinvp enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=
 xinvn enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Every PMOS source hangs from this hvt header, so lvt leakage cannot reach an on pull-down in power-down.
 xhdr vdda enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=16 ad=26.1 as=26.1 pd=185.2 ps=185.2    $ about 40 mV drop at 1.35 mA
-xpuib ib_ota bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdxp x_p enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdxn x_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdc1 dc1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -13,7 +12,9 @@ xpdc2 dc2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xpdc3 dc3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvb vbref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * vdda and the nodes that hang from it are held at vss too. Left to leakage they stalled the whole circuit's
-* power-down operating point in dynamic gmin stepping.
+* power-down operating point in dynamic gmin stepping. ib_ota follows vdda, not vdd, so that xmpd has no voltage
+* across it in power-down.
+xpuib ib_ota bias_en vdda vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdvdda vdda enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdtail tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdct ctail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,8 +31,8 @@ xmp2n out_n ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=14 ad=13.9
 * INPUT STAGE
 xm1p x_p in_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=48 ad=72.5 as=72.5 pd=514.5 ps=514.5    $ weak inversion, 3.9 mS at 270 uA; sets the input noise
 xm1n x_n in_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=48 ad=72.5 as=72.5 pd=514.5 ps=514.5
-xmlp x_p vbload vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74    $ Vov near 0.35 V for a quarter of the pair's gm; long L for 1/f
-xmln x_n vbload vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmlp x_p vbload vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16    $ Vov near 0.45 V for a quarter of the pair's gm; L = 2 um trades 1/f against gate charge at wake-up
+xmln x_n vbload vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * FIRST-STAGE COMMON MODE
 * The long loads leave the first-stage common mode nearly floating, and through Cc a floating node made the CMFB
@@ -70,7 +71,7 @@ xmc5 dc3 dc3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=
 * follow them up and cut the pair off.
 xmf fold dc3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpf fold fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpl vbref fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmlb vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98    $ 1/23.5 of a load, balances the CMFB pair at tt
-xrfilt vbref vbload vss sky130_fd_pr__res_high_po w=0.5 l=77    $ 50 kohm with the 1.8 pF of load gates, near 2 MHz
+xmpl vbref fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 ad=4.35 as=4.35 pd=31.45 ps=31.45    $ 3 x xmpf, so the load gates charge within about 50 ns of wake-up
+xmlb vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.68 ps=5.68    $ 1/7.8 of a load, balances the CMFB pair at tt
+xrfilt vbref vbload vss sky130_fd_pr__res_high_po w=0.5 l=77    $ 50 kohm with the 0.47 pF of load gates, near 7 MHz
 .ends ota

@@ -25,6 +25,26 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file, an
 `cells/porphase.spice` only wires them. The sequencer is SystemVerilog in `rtl/`, run in the benches through
 ngspice's d_cosim with Icarus, and as kit standard cells from Yosys in the power-down bench.
 
+## Operation
+
+After en rises, the sequencer synchronises it to clk_seq and raises bias_en and lo_en together. Five cycles
+later it releases div_rst, one cycle after that it raises sw_en, and seven cycles later ready. en low clears every
+output at once. The LO divider is a Johnson loop of TSPC flops clocked on both LO edges, so ph2 always follows
+ph1 by a quarter of the 900 MHz period and the wanted sideband cannot flip.
+
+The trim pins scale every R1 of the polyphase stage together. Code 4 sits on the typical R1 C1, and the codes
+give R1 = 0.751, 0.807, 0.867, 0.931, 1.000, 1.098, 1.206 and 1.325 of nominal for codes 0 to 7 (trim2 is the
+most significant bit). The trim search of the `irr` bench finds the code for each corner:
+
+| corner | code |
+|---|---|
+| tt | 4 |
+| ss_cold | 1 |
+| ss_hot | 0 (an end of the range) |
+| ff_hot | 7 (an end of the range) |
+
+iref must be 20 uA at every corner; it is taken to vss in power-down. en must be low while vdd ramps.
+
 ## Results
 
 All figures are from schematics (no block is drawn yet), at the corners of the sign-off configuration. The
