@@ -34,9 +34,10 @@ xrs1 o1 vg_p vss sky130_fd_pr__res_high_po w=4 l=11.05     $ R_S = 1 kohm
 xrs2 o2 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
 xrs3 o3 vg_n vss sky130_fd_pr__res_high_po w=4 l=11.05
 xrs4 o4 vcm vss sky130_fd_pr__res_high_po w=4 l=11.05
-* R_F = 5.4 kohm gives about +2 dB over |R_S + R1/(1 + j)| = 4.3 kohm
-xrfp out_n vg_p vss sky130_fd_pr__res_high_po w=4 l=65.27
-xrfn out_p vg_n vss sky130_fd_pr__res_high_po w=4 l=65.27
+* R_F = 8.1 kohm, +5.5 dB over |R_S + R1/(1 + j)| = 4.3 kohm. Its own noise at the output falls against the
+* signal as it grows, so it is as large as the OTA swing at -25 dBm allows.
+xrfp out_n vg_p vss sky130_fd_pr__res_high_po w=4 l=98.55
+xrfn out_p vg_n vss sky130_fd_pr__res_high_po w=4 l=98.55
 
 .ends combiner
 

@@ -10,9 +10,9 @@ xcin_p2 rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcin_p3 rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * NMOS BIAS
-* ib_gm comes from the bias block and rises with temperature; the 1:50 mirror carries it into the inverter.
+* ib_gm comes from the bias block and rises with temperature; the 1:67 mirror carries it into the inverter.
 * Unit fingers of 1 um on both sides keep the ratio.
-xmdiode ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
+xmdiode ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=0.87 ps=3.45
 xrbias_n ib_gm gate_n vss sky130_fd_pr__res_high_po w=0.35 l=5     $ about 5 kohm: settles the 2.8 pF on gate_n in 3 x 14 ns, and its noise at the gate is 3% of the source's
 xmoff_n gate_n bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmoff_d ib_gm bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -22,7 +22,7 @@ xmen_p bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.
 xmen_n bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INVERTER
-* NMOS 200 x 1 um fingers against the 4 x 1 um diode; near moderate inversion the pair gives 45 mS at 2.7 mA.
+* NMOS 200 x 1 um fingers against the 3 x 1 um diode; near moderate inversion the pair gives 51 mS at 3.4 mA.
 xmn1 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
 xmn2 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
 xmn3 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83

@@ -62,3 +62,12 @@ def test_a_gmin_warning_is_no_error_but_a_failed_measure_is():
     assert not bench.ERRORS.search("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n")
     assert bench.ERRORS.search("idd_avg = failed\n")
     assert bench.ERRORS.search("Error: unknown subckt: x1\n")
+
+
+def test_noise_run_integrates_the_band_it_divides_by(tmp_path):
+    run = noise.NOISE_RUN.format(output="v(out)", low=10e6 - noise.BAND / 2, high=10e6 + noise.BAND / 2)
+    deck = f"resistor noise\nvrf in 0 dc 0 ac 1\nr1 in out 10k\nr2 out 0 10k\n.control\n{run}\n.endc\n"
+    found = noise.contributions(bench.run(tmp_path, "resistor", deck))
+    # Two 10 kohm resistors in parallel at the output: 4 k T (5 kohm) per hertz.
+    density = 4 * noise.BOLTZMANN * 300.15 * 5e3
+    assert found["total"] ** 2 / noise.BAND == pytest.approx(density, rel=0.02)
