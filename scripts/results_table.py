@@ -39,7 +39,7 @@ def read_values(path):
 
 
 def render(values, run):
-    lines = [START, "", f"Figures from {run}. Each is a schematic figure unless the column says otherwise.", "",
+    lines = [START, "", f"Figures from {run}. The last column says which netlists were simulated.", "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |", "|---" * (len(CORNERS) + 4) + "|"]
     for name, limit, unit, stretch in rows_of_limits():
         measured = values.get(name, {})
