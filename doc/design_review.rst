@@ -28,7 +28,7 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - The summer gain was taken as R_F/R_S, but each node drives R_S through R1/(1 + j). At ff_hot this left
        12.5 dB against the 15 dB gain row.
      - serious
-     - R_F (5.4 kohm) is sized against R_S + R1/(1 + j) = 1 kohm + 5 kohm/(1 + j).
+     - R_F (8.1 kohm) is sized against R_S + R1/(1 + j) = 1 kohm + 5 kohm/(1 + j), for +5.5 dB in the summer.
      - ``function`` at every corner (``conversion_gain``); the model comparison is pending
        (``porphase:spec:model_agreement``)
    * - 3
@@ -58,8 +58,8 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
        noise figure reached the 10 dB row; a bench with its source resistor at the corner temperature hides
        1.3 dB of it.
      - serious
-     - The noise bench holds the source resistor at 290 K. ib_gm comes from a constant-gm core and rises with
-       temperature (see R3).
+     - The noise bench holds the source resistor at 290 K. Half of ib_gm comes from a constant-gm core, so it
+       rises with temperature (see R3).
      - ``noise`` at tt, ss_hot and ff_hot; ``function`` at ff_hot
    * - 7
      - The locked figures stability.pm_min_deg and flow.derate_pct had no bench that printed them.
@@ -102,8 +102,10 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - A bias block of plain mirrors from a fixed 20 uA copies a flat current, so gm falls 20 to 25% from 27 to
        125 C and the hot noise figure passes 10 dB.
      - serious
-     - iref stays 20 uA at every corner. ib_gm comes from a constant-gm core in the bias block (its current
-       rises as mobility falls), with a start-up circuit that the start-up and stability benches include.
+     - iref stays 20 uA at every corner. Half of ib_gm comes from a constant-gm core in the bias block, whose
+       current rises as mobility falls, and half from iref: the core alone fell 40% at ss_cold, where res high
+       and the cold mobility both cut it. The core's start-up circuit is in the start-up bench, and its loop
+       gain is printed by the stability bench.
      - ``startup``, ``stability``, ``noise`` at ss_hot and ff_hot
    * - R4
      - Eight equal steps over 0.72 to 1.38 put the typical R1 C1 on an edge between codes, about 4% from the

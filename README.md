@@ -91,8 +91,8 @@ Notes on the figures:
   every switch off, and the two are joined by the conversion gain of a short transient of the whole circuit.
   The source resistor is held at 290 K.
 - powerdown_current is the current into vdd alone; the 20 uA of iref, which the macro takes to vss in
-  power-down, comes from the reference's own rail. About 9.4 uA of it is the clock inside the sequencer's
-  flops.
+  power-down, comes from the reference's own rail. A hand run of the same deck with one supply per block put
+  9.4 uA of it in the sequencer, nearly all the clock inside its flops.
 - Wake-up is timed to the centre of the first one-period sine fit that lies within 1 dB of the final amplitude,
   with every later one; the fits step by 5 ns.
 - image_rejection at ss_hot and ff_hot uses codes 0 and 7, the ends of the trim range.
