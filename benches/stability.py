@@ -3,12 +3,14 @@
 import fnmatch
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from porphase import bench  # noqa: E402
 
 # LOOP TABLE
 # Each break moves the listed devices' terminals from the net to net_break, and the probe sits between
@@ -37,7 +39,7 @@ LOOPS = [
 
 FREQUENCIES = "dec 40 1e3 20e9"
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = bench.KIT_CELLS
 NETWORK = ["bias", "ota", "transconductor", "switch_bank", "combiner"]
 
 
@@ -286,10 +288,10 @@ def worst(margins):
 
 def measure(loop, cells, header, netlist, folder):
     deck = write_deck(loop, cells, header, netlist, folder)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    (Path(folder) / f"{loop.figure}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|simulation\(s\) aborted|timestep too small", done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed on {deck.name}; see {folder}/{loop.figure}.log")
+    try:
+        bench.run(folder, deck.stem, deck.read_text(), minutes=10)
+    except bench.SimulationError as error:
+        raise BenchError(f"ngspice failed: {error}") from None
     signs = [sign for _, sign in loop.nets]
     frequency, voltage_run = read_run(Path(folder) / f"{loop.figure}_voltage.txt", len(signs))
     frequency_again, current_run = read_run(Path(folder) / f"{loop.figure}_current.txt", len(signs))
@@ -312,7 +314,7 @@ def main():
     for loop in LOOPS:
         try:
             value = measure(loop, cells, header, netlist, folder)
-        except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+        except (BenchError, OSError) as error:
             failed.append(f"{loop.figure}: {error}")
             continue
         print(f"{loop.figure} = {value:.3f}")

@@ -65,6 +65,13 @@ def sine_fit(time, signal, frequency, start, stop):
     return math.hypot(cosine, sine), math.atan2(-sine, cosine)
 
 
+def window_gain_db(time, output, pin, f_if, f_rf, start, stop):
+    """Conversion gain over one window: the IF fitted at f_if against the RF pin fitted at f_rf."""
+    amplitude, _ = sine_fit(time, output, f_if, start, stop)
+    reference, _ = sine_fit(time, pin, f_rf, start, stop)
+    return gain_db(amplitude, reference)
+
+
 def last_periods(stop, frequency, periods):
     """The window of the last whole periods that end at stop."""
     return stop - periods / frequency, stop
@@ -201,8 +208,5 @@ def two_tone_gains(path, f_lo, f_if):
         raise MeasureError("the run ends before the image tone has settled and been fitted")
     gains = []
     for end, f_rf in ((IMAGE_START, f_lo / 2 + f_if), (time[-1], f_lo / 2 - f_if)):
-        start = end - FIT_PERIODS / f_if
-        amplitude, _ = sine_fit(time, output, f_if, start, end)
-        pin, _ = sine_fit(time, wave["v(rf_in)"], f_rf, start, end)
-        gains.append(gain_db(amplitude, pin))
+        gains.append(window_gain_db(time, output, wave["v(rf_in)"], f_if, f_rf, end - FIT_PERIODS / f_if, end))
     return tuple(gains)

@@ -17,10 +17,7 @@ time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
 
 
 def gain_until(end):
-    start = end - 1 / f_if
-    amplitude, _ = measure.sine_fit(time, output, f_if, start, end)
-    pin, _ = measure.sine_fit(time, wave["v(rf_in)"], f_rf, start, end)
-    return measure.gain_db(amplitude, pin)
+    return measure.window_gain_db(time, output, wave["v(rf_in)"], f_if, f_rf, end - 1 / f_if, end)
 
 
 reference = gain_until(REFERENCE_END)
