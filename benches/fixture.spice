@@ -1,6 +1,5 @@
 * SETTINGS
 .param t_en=20n
-.param trim_code=4
 .param l_ext=10n r_ext={2*3.14159265*f_lo/2*l_ext/q_ext}
 
 * SUPPLY AND REFERENCE
@@ -21,9 +20,8 @@ ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 ren en_src en 50
 
 * TRIM PINS
-vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vtrim2 trim2 0 {vdd*floor(trim_code/4)}
+* The corner's shipped code from the trim table; a deck sets trim_override after this line to force a code.
+.include trim_pins.spice
 
 * OFF-CORE TANK AND LOADS
 lext lx lx_r {l_ext}

@@ -15,11 +15,11 @@ rsource rf_emf rf_in {r_source}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(if_p) v(if_n) v(rf_in) v(ready) v(en) i(vdd) v(vdd)
+save v(if_p) v(if_n) v(rf_in) v(ready) v(en) i(vdd) v(vdd) v(trim_code)
 tran 5p 1u 0 20p
 let supply_mw = -i(vdd)*v(vdd)*1e3
 meas tran power_mw avg supply_mw from=600n to=1000n
-wrdata function.txt v(if_p) v(if_n) v(rf_in) v(ready) v(en)
+wrdata function.txt v(if_p) v(if_n) v(rf_in) v(ready) v(en) v(trim_code)
 .endc
 
 .end

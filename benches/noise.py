@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from porphase import bench, measure  # noqa: E402
+from porphase import bench, measure, trim  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SOURCE_KELVIN = 290.0
@@ -12,16 +12,17 @@ BAND = 1e6  # each .noise run integrates over a 1 MHz band centred on its freque
 
 # The clocked part cannot be run by .noise, so the circuit is taken in two time-invariant states: the RF part with
 # switch 1 held on at its on-resistance, and the baseband with every switch off, where the arms see only C_x and
-# the tank behind it at f_IF. The conversion gain that joins them comes from a short transient of the whole circuit.
+# the tank behind it at f_IF. Both sideband gains that join them come from a short transient of the whole circuit
+# at the corner's shipped trim code, the wanted tone first and then the image.
 LINEAR_DECK = """noise: {what}
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
 iref vdd iref dc 20u
 ven bias_en 0 {{vdd}}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 {{vdd}}
+vtrim0 trim0 0 {{vdd*{bit0}}}
+vtrim1 trim1 0 {{vdd*{bit1}}}
+vtrim2 trim2 0 {{vdd*{bit2}}}
 vphase1 ph1 0 {phase1}
 vphase2 ph2 0 0
 vphase3 ph3 0 0
@@ -36,7 +37,8 @@ cload_n if_n 0 {{c_load}}
 xbias vdd 0 iref bias_en ib_gm ib_ota vcm bias
 xgm vdd 0 rf_in lx ib_gm bias_en transconductor
 xswitch 0 lx ph1 ph2 ph3 ph4 a1 a2 a3 a4 vcm switch_bank
-xcombiner vdd 0 a1 a2 a3 a4 vcm vg_p vg_n if_p if_n trim0 trim1 trim2 combiner
+xdecoder vdd 0 trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim_decoder
+xcombiner 0 a1 a2 a3 a4 vcm vg_p vg_n if_p if_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 combiner
 xota vdd 0 vg_p vg_n if_p if_n vcm ib_ota bias_en ota
 .control
 {runs}
@@ -48,17 +50,7 @@ setplot noise2
 print all
 destroy all"""
 GAIN_BODY = """.param t_en=2n
-vrf rf_emf 0 dc 0 sin(0 {emf} {f_rf})
-rsource rf_emf rf_in {{r_source}}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-save v(if_p) v(if_n)
-tran 5p {stop} 0 20p
-wrdata gain.txt v(if_p) v(if_n)
-.endc"""
-GAIN_STOP = 550e-9
+.include {two_tone}"""
 
 
 def contributions(log):
@@ -90,56 +82,61 @@ def grouped(found):
     return totals
 
 
-def conversion_gain(corner):
-    """|IF differential / source EMF| for the wanted tone, from the whole circuit waking up from en."""
-    folder, f_if = corner.folder, corner.number("f_if")
+def sideband_gains(corner):
+    """Power gains |IF differential / source EMF|**2 of the wanted and image sidebands, from the whole circuit."""
+    folder = corner.folder
+    body = GAIN_BODY.format(two_tone=bench.ROOT / "benches/two_tone.spice")
+    bench.run(folder, "gain", bench.whole_circuit(corner, "noise: sideband gains from the source EMF", body))
     emf = measure.emf_for_dbm(-40, corner.number("r_source"))
-    body = GAIN_BODY.format(emf=emf, f_rf=corner.number("f_lo") / 2 + f_if, stop=GAIN_STOP)
-    text = bench.whole_circuit(corner, "noise: conversion gain from the source EMF", body)
-    bench.run(folder, "gain", text)
-    wave = measure.read_table(folder / "gain.txt", ["time", "v(if_p)", "v(if_n)"])
-    start, stop = measure.last_periods(wave["time"][-1], f_if, 1)
-    amplitude, _ = measure.sine_fit(wave["time"], wave["v(if_p)"] - wave["v(if_n)"], f_if, start, stop)
-    return amplitude / emf
+    wanted_db, image_db = measure.two_tone_gains(folder / "two_tone.txt", corner.number("f_lo"), corner.number("f_if"), emf=emf)
+    return wanted_db, image_db
 
 
 def main():
     corner = bench.Corner()
     f_lo, f_if = corner.number("f_lo"), corner.number("f_if")
     source_density = 4 * BOLTZMANN * SOURCE_KELVIN * corner.number("r_source")
+    code = trim.shipped_code(corner.name)
+    bits = {f"bit{k}": (code >> k) & 1 for k in range(3)}
+
+    # SIDEBAND GAINS
+    wanted_db, image_db = sideband_gains(corner)
+    gains = (10 ** (wanted_db / 10), 10 ** (image_db / 10))
 
     # RF PART
+    # Each sideband's factor is the total noise at lx over the source resistor's share there.
     runs = "\n".join(NOISE_RUN.format(output="v(lx)", low=f - BAND / 2, high=f + BAND / 2) for f in (f_lo / 2 + f_if, f_lo / 2 - f_if))
-    log = bench.run(corner.folder, "rf", LINEAR_DECK.format(what="RF part", header=corner.header, netlist=corner.netlist, phase1="{vdd}", runs=runs))
+    log = bench.run(corner.folder, "rf", LINEAR_DECK.format(what="RF part", header=corner.header, netlist=corner.netlist, phase1="{vdd}", runs=runs, **bits))
     sidebands = re.split(r"(?m)^(?=onoise_total\s*=)", log)[1:]
     if len(sidebands) != 2:
         raise bench.SimulationError("the RF noise runs did not report both sidebands")
-    rf_terms = {}
-    for part in sidebands:
+    rf_factors, rf_terms = [], {}
+    for part, gain in zip(sidebands, gains):
         found = contributions(part)
         if "rsource" not in found:
             raise bench.SimulationError("the RF noise run printed no share for the source resistor")
+        rf_factors.append((found["total"] / found["rsource"]) ** 2)
         for block, squared in grouped(found).items():
-            rf_terms[block] = rf_terms.get(block, 0.0) + squared / found["rsource"] ** 2 / 2
-        rf_terms["total"] = rf_terms.get("total", 0.0) + (found["total"] / found["rsource"]) ** 2 / 2
+            rf_terms[block] = rf_terms.get(block, 0.0) + squared / found["rsource"] ** 2 * gain / sum(gains)
 
     # BASEBAND
     runs = NOISE_RUN.format(output="v(if_p,if_n)", low=f_if - BAND / 2, high=f_if + BAND / 2)
-    log = bench.run(corner.folder, "baseband", LINEAR_DECK.format(what="baseband", header=corner.header, netlist=corner.netlist, phase1=0, runs=runs))
+    log = bench.run(corner.folder, "baseband", LINEAR_DECK.format(what="baseband", header=corner.header, netlist=corner.netlist, phase1=0, runs=runs, **bits))
     found = contributions(log)
-    gain = conversion_gain(corner)
-    baseband_terms = {block: measure.dsb_noise_factor(1, squared, BAND, source_density, gain) - 1 for block, squared in grouped(found).items()}
-    factor = measure.dsb_noise_factor(rf_terms["total"], found["total"] ** 2, BAND, source_density, gain)
-    baseband_total = factor - rf_terms["total"]
-    print(f"conversion_gain_emf_db = {20 * math.log10(gain):.4f}")
+    dsb, ssb = measure.noise_factor(rf_factors, gains, found["total"] ** 2, BAND, source_density)
+    rf_total = measure.noise_factor(rf_factors, gains, 0.0, BAND, source_density)[0]
+    print(f"trim_code = {code}")
+    print(f"wanted_gain_emf_db = {wanted_db:.4f}")
+    print(f"image_gain_emf_db = {image_db:.4f}")
     for block, term in sorted(rf_terms.items()):
         if block not in ("total", "rsource"):
             print(f"f_rf_{block} = {term:.5f}")
-    for block, term in sorted(baseband_terms.items()):
-        print(f"f_baseband_{block} = {term:.5f}")
-    print(f"f_rf_total = {rf_terms['total']:.5f}")
-    print(f"f_baseband_total = {baseband_total:.5f}")
-    print(f"nf_dsb_db = {10 * math.log10(factor):.4f}")
+    for block, squared in sorted(grouped(found).items()):
+        print(f"f_baseband_{block} = {squared / (source_density * BAND * sum(gains)):.5f}")
+    print(f"f_rf_total = {rf_total:.5f}")
+    print(f"f_baseband_total = {dsb - rf_total:.5f}")
+    print(f"nf_dsb_db = {10 * math.log10(dsb):.4f}")
+    print(f"nf_ssb_db = {10 * math.log10(ssb):.4f}")
 
 
 if __name__ == "__main__":

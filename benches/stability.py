@@ -24,7 +24,7 @@ class Loop:
     nets: list            # (net, sign of the injection at that net)
     devices: list         # instance names or patterns moved to net_break
     side: str = "driving"
-    kind: str = "margin"  # margin, or peak_gain for a positive loop held under unity
+    kind: str = "margin"  # margin; crossings, for a loop under unity at DC; peak_gain for one held under unity
 
 
 LOOPS = [
@@ -32,12 +32,23 @@ LOOPS = [
     # Cut at the CMFB sense alone, the input common-mode path is a positive loop left open, so the
     # common-mode break sits at the outputs, where every common-mode loop passes.
     Loop("pm_ota_cm_deg", "ota", [("out_p", 1), ("out_n", 1)], ["xm2p", "xmp2p", "xm2n", "xmp2n"]),
+    # The first-stage common-mode loop (sense resistors, xcm, xmxcm, tail) closes inside the OTA, and the load
+    # bias loop (xmf, xmpf, xmpl, xrfilt) reaches the loads' gates through vbload; each is cut on its own.
+    Loop("ota_first_cm_peak_gain", "ota", [("xcm", 1)], ["xmxcm"], side="loaded", kind="peak_gain"),
+    Loop("pm_ota_load_bias_deg", "ota", [("vbload", 1)], ["xmlp", "xmln"], side="loaded"),
     Loop("pm_vcm_deg", "bias", [("vcm", 1)], ["xmefb"], side="loaded"),
     Loop("gm_bias_peak_gain", "bias", [("n1", 1)], ["xm3"], kind="peak_gain"),
-    Loop("pm_gm_selfbias_deg", "transconductor", [("gate_p", 1)], ["xmp*"], side="loaded"),
+    # The replica loop holds the inverter output at DC, so the self-bias loop inside it rises above unity only
+    # between about 5 and 40 MHz; its margin is taken at both crossings.
+    Loop("pm_gm_selfbias_deg", "transconductor", [("gate_p", 1)], ["xmp*"], side="loaded", kind="crossings"),
+    Loop("pm_gm_replica_deg", "transconductor", [("nbias", 1)], ["xrbias_n"], side="loaded"),
 ]
 
 FREQUENCIES = "dec 40 1e3 20e9"
+# The OTA with its feedback network has a second operating point with both outputs near vdd and the input pair cut
+# off. At ss_cold gmin stepping failed and the transient fallback settled there, so the operating point is found
+# by source stepping alone, which ramps the supply as power-up does.
+OPERATING_POINT = ".options gminsteps=0 srcsteps=100"
 
 KIT_CELLS = bench.KIT_CELLS
 NETWORK = ["bias", "ota", "transconductor", "switch_bank", "combiner"]
@@ -165,7 +176,7 @@ def environment(cells, loop, renamed, extra_nodes):
     text += "lext lx lx_loss 10n\nrext lx_loss 0 5.65\n"
     # Every switch is off: AC analysis cannot commutate them, and the arms then see only R_H and C_H.
     text += "xswitch 0 lx 0 0 0 0 a1 a2 a3 a4 vcm switch_bank\n"
-    text += "xcombiner vdd 0 a1 a2 a3 a4 vcm vg_p vg_n out_p out_n 0 0 vdd combiner\n"
+    text += "xcombiner 0 a1 a2 a3 a4 vcm vg_p vg_n out_p out_n 0 0 0 vdd 0 0 0 0 combiner\n"
     return text
 
 
@@ -203,6 +214,7 @@ def write_deck(loop, cells, header, netlist, folder):
 {text}
 {environment(cells, loop, renamed, extra_nodes)}
 {chr(10).join(probes)}
+{OPERATING_POINT}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -275,6 +287,26 @@ def phase_margin(frequency, gain):
     return min(margins)
 
 
+def crossing_margin(frequency, gain):
+    """Smallest of 180 - |phase| over every unity crossing, upward or downward, for a loop under unity at DC."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.angle(gain))
+    if magnitude[0] >= 1:
+        raise BenchError("loop gain is above unity at the low end; use the ordinary margin")
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        raise BenchError("the loop gain never reaches unity, so it has no crossing to judge")
+    margins = []
+    for index in crossings:
+        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = low / (low - high)
+        step = (phase[index + 1] - phase[index] + 180) % 360 - 180
+        at = (phase[index] + share * step + 180) % 360 - 180
+        margins.append(180 - abs(at))
+    return min(margins)
+
+
 def worst(margins):
     if not margins:
         raise BenchError("no loop margin was measured")
@@ -300,6 +332,8 @@ def measure(loop, cells, header, netlist, folder):
     gain = tian_loop_gain(voltage_run, current_run, signs)
     if loop.kind == "peak_gain":
         return float(np.max(np.abs(gain)))
+    if loop.kind == "crossings":
+        return crossing_margin(frequency, gain)
     return phase_margin(frequency, gain)
 
 
@@ -318,7 +352,7 @@ def main():
             failed.append(f"{loop.figure}: {error}")
             continue
         print(f"{loop.figure} = {value:.3f}")
-        if loop.kind == "margin":
+        if loop.kind in ("margin", "crossings"):
             margins[loop.figure] = value
     for text in failed:
         print(f"error: {text}", file=sys.stderr)

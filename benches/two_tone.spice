@@ -11,7 +11,7 @@ rsource rf_emf rf_in {r_source}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(if_p) v(if_n) v(rf_in)
+save v(if_p) v(if_n) v(rf_in) v(trim_code)
 tran 5p 1000n 0 20p
-wrdata two_tone.txt v(if_p) v(if_n) v(rf_in)
+wrdata two_tone.txt v(if_p) v(if_n) v(rf_in) v(trim_code)
 .endc

@@ -53,11 +53,10 @@ xsusn start n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xsukick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ pulls the PMOS gates down until n1 rises
 
 * IB_GM SOURCE
-* Half of ib_gm is a copy of the constant-gm core and half a copy of iref. The core alone fell to 28 uA at
-* ss_cold, where res high and the cold mobility both cut it, and the transconductor lost 3 dB of gm; the fixed
-* half halves that swing and still lets ib_gm rise with temperature.
-xm5a xgm vbp vddb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 1 unit, 25 uA at 27 C
-xm6 xgm vbpf vddb vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58    $ 1.25 units of iref, 25 uA
+* ib_gm is a copy of iref alone. A copy of the constant-gm core swung from 14 uA at ss_cold (res high, cold
+* mobility) to 41 uA at ff_hot and took the inverter current outside 25% of tt; this copy still rises by 5 to 18%
+* at the hot corners, where gm per mA is lowest. The core now only sets the cascode gate vcp.
+xm6 xgm vbpf vddb vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=15.9 ps=31.74    $ 2.5 units of iref, about 45 uA
 xm5c ib_gm vcp xgm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74    $ wide cascode for the 1.2 V load at 1.62 V
 
 * VCM REFERENCE DIVIDER
@@ -79,8 +78,8 @@ xrgate gate_f replica vss sky130_fd_pr__res_high_po w=0.5 l=57    $ 40 kohm, hig
 xmrsrc replica vbpf vddb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ quarter unit, 5 uA
 xmrep replica replica vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ one finger of the follower, same density
 xmfol vdd gate_f vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74    $ lvt for headroom at ss_cold, over 1 mA while vcm charges
-xmcq vcm iref xq vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmq xq vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 25 uA for the follower and its replica
+xmcq vcm iref xq vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xmq xq vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.9 ps=21.16    $ 50 uA, which pulls vcm back down after the outputs have lifted it through the combiner
 xdec1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54    $ 4 x 5.8 pF, 20.8 pF at cap low
 xdec2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xdec3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54

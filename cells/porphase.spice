@@ -9,7 +9,8 @@ xbias vdd vss iref bias_en ib_gm ib_ota vcm bias
 xgm vdd vss rf_in lx ib_gm bias_en transconductor
 xlo vdd vss lo_p lo_n lo_en div_rst sw_en ph1 ph2 ph3 ph4 lo_generator
 xswitch vss lx ph1 ph2 ph3 ph4 a1 a2 a3 a4 vcm switch_bank
-xcombiner vdd vss a1 a2 a3 a4 vcm vg_p vg_n if_p if_n trim0 trim1 trim2 combiner
+xdecoder vdd vss trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim_decoder
+xcombiner vss a1 a2 a3 a4 vcm vg_p vg_n if_p if_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 combiner
 xota vdd vss vg_p vg_n if_p if_n vcm ib_ota bias_en ota
 
 * WIRE LOADS

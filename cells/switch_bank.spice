@@ -13,7 +13,7 @@ xcx6 lx sw sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * KEEPER
 * Holds the switch node at vcm while every switch is off, so the first phase after sw_en does not kick the arms.
-xrkeep sw vcm vss sky130_fd_pr__res_high_po w=1 l=30    $ about 10 kohm, against the 5 kohm floor
+xrkeep sw vcm vss sky130_fd_pr__res_high_po w=1.41 l=42.15    $ 10 kohm, against the 5 kohm floor
 
 * SWITCHES
 * W = 120 um gives 22 ohm at ss_cold (V_GS about 1.07 V) against the 25 ohm budget; 24 fingers of 5 um.
@@ -23,16 +23,16 @@ xsw3 sw ph3 a3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 p
 xsw4 sw ph4 a4 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
 
 * ARMS
-* R_H = 750 ohm as two 1.5 kohm strips in parallel for matching area; C_H = 6 x 0.82 pF to vss so the RF current never
+* R_H = 1 kohm as two 2 kohm strips in parallel for matching area; C_H = 6 x 0.82 pF to vss so the RF current never
 * reaches vcm.
-xrh1a a1 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
-xrh1b a1 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
-xrh2a a2 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
-xrh2b a2 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
-xrh3a a3 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
-xrh3b a3 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
-xrh4a a4 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
-xrh4b a4 vcm vss sky130_fd_pr__res_high_po w=4 l=17.21
+xrh1a a1 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xrh1b a1 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xrh2a a2 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xrh2b a2 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xrh3a a3 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xrh3b a3 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xrh4a a4 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xrh4b a4 vcm vss sky130_fd_pr__res_high_po w=2.85 l=16.28
 
 xch1a a1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xch1b a1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

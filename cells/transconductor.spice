@@ -9,12 +9,28 @@ xcin_p1 rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcin_p2 rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcin_p3 rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* NMOS BIAS
-* ib_gm comes from the bias block and rises with temperature; the 1:67 mirror carries it into the inverter.
-* Unit fingers of 1 um on both sides keep the ratio.
-xmdiode ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=0.87 ps=3.45
-xrbias_n ib_gm gate_n vss sky130_fd_pr__res_high_po w=0.35 l=5     $ about 5 kohm: settles the 2.8 pF on gate_n in 3 x 14 ns, and its noise at the gate is 3% of the source's
+* REPLICA BIAS
+* One PMOS unit of the inverter, diode-connected as the inverter's PMOS is at DC, carries 4.8 ib_gm. The error
+* amplifier moves the NMOS gate until the inverter's output sits at the replica's drain, so every PMOS unit of the
+* inverter carries the replica's current at the same V_SG and V_SD, in the same model bin, at every corner.
+xmref ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ ib_gm diode
+xmrsink rep ib_gm vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=2 ad=2.78 as=4.64 pd=22.2 ps=33.3    $ 4.8 x ib_gm, about 215 uA at tt
+xmrep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8    $ one of the sixteen inverter units
+
+* ERROR AMPLIFIER
+* Senses the inverter output at gate_p, where rbias_p has already filtered the RF, against the replica. A PMOS
+* pair, because its inputs sit 0.6 to 1.3 V up while the NMOS gate it drives needs 0.5 to 0.75 V.
+xmafeed apbias ib_gm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ half of ib_gm
+xmapd apbias apbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmatail atail apbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmain amir gate_p atail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ lvt leaves the tail room at ff_hot
+xmaref nbias rep atail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmamir amir amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmaout nbias amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20    $ dominant pole of the bias loop
+xrbias_n nbias gate_n vss sky130_fd_pr__res_high_po w=0.35 l=5     $ about 5 kohm: its noise at the gate is 3% of the source's
 xmoff_n gate_n bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoff_b nbias bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmoff_d ib_gm bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * POWER-DOWN INVERTER
@@ -22,7 +38,7 @@ xmen_p bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.
 xmen_n bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INVERTER
-* NMOS 200 x 1 um fingers against the 3 x 1 um diode; near moderate inversion the pair gives 51 mS at 3.4 mA.
+* NMOS 200 x 1 um fingers; near moderate inversion the pair gives about 50 mS at 3.4 mA.
 xmn1 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
 xmn2 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
 xmn3 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
@@ -31,15 +47,24 @@ xmn5 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.9
 xmn6 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
 xmn7 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
 xmn8 out gate_n vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=25 ad=3.63 as=3.92 pd=7.25 ps=9.83
-* PMOS 320 um, so its self-biased V_SG leaves out near 0.9 V and adds about as much gm as the nfet.
-xmp1 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
-xmp2 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
-xmp3 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
-xmp4 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
-xmp5 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
-xmp6 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
-xmp7 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
-xmp8 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.09 pd=5.8 ps=10.09
+* PMOS 320 um as sixteen units of the replica's size, so its self-biased V_SG leaves out near 0.9 V and adds
+* about as much gm as the nfet.
+xmp1 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp2 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp3 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp4 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp5 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp6 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp7 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp8 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp9 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp10 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp11 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp12 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp13 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp14 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp15 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
+xmp16 out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8
 * Self-bias feed: the pfet is diode-connected at DC only.
 xrbias_p out gate_p vss sky130_fd_pr__res_high_po w=0.35 l=5
 * Pulls the pfet gate up in power-down, so the floating output cannot bias it on through the feed.

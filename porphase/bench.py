@@ -70,10 +70,10 @@ def whole_circuit(corner, title, body):
 
 def main(function, name):
     """Run a command bench's main, turning a failed simulation or measurement into a non-zero exit."""
-    from porphase import measure
+    from porphase import measure, trim
     try:
         function()
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, trim.TrimError) as error:
         sys.exit(f"{name}: {error}")
 
 

@@ -162,15 +162,22 @@ def emf_for_dbm(power_dbm, resistance):
 
 # NOISE
 
-def dsb_noise_factor(rf_factor, baseband_squared_volts, bandwidth, source_density, gain):
-    """Double-sideband noise factor: the RF part's own factor plus the baseband noise over the source's share.
+def noise_factor(rf_factors, sideband_gains, baseband_squared_volts, bandwidth, source_density):
+    """Double- and single-sideband noise factors of a mixer from its RF and baseband noise.
 
-    The source's noise reaches the IF through both sidebands, so its share at the output is
-    2 * source_density * gain**2 per hertz, with gain taken from the source EMF to the differential IF.
+    rf_factors are the RF part's own factors at the upper and lower sideband, sideband_gains the power gains
+    |IF / source EMF|**2 of the upper and lower sideband at the same trim code. The source's noise reaches the
+    IF through each sideband at that sideband's gain, so F_dsb = N_out / (S B (G_usb + G_lsb)) and
+    F_ssb = N_out / (S B G_usb), with S the source's EMF density. Returns (F_dsb, F_ssb).
     """
-    if rf_factor < 1 or baseband_squared_volts < 0 or bandwidth <= 0 or source_density <= 0 or gain <= 0:
-        raise MeasureError("noise terms must be positive and the RF part's factor at least 1")
-    return rf_factor + baseband_squared_volts / bandwidth / (2 * source_density * gain ** 2)
+    (rf_upper, rf_lower), (gain_upper, gain_lower) = rf_factors, sideband_gains
+    if min(rf_upper, rf_lower) < 1 or baseband_squared_volts < 0 or bandwidth <= 0 or source_density <= 0:
+        raise MeasureError("noise terms must be positive and the RF part's factors at least 1")
+    if gain_upper <= 0 or gain_lower < 0:
+        raise MeasureError("the wanted sideband needs a positive gain and the image one that is not negative")
+    output = source_density * bandwidth * (gain_upper * rf_upper + gain_lower * rf_lower) + baseband_squared_volts
+    return (output / (source_density * bandwidth * (gain_upper + gain_lower)),
+            output / (source_density * bandwidth * gain_upper))
 
 
 # TRIM
@@ -197,10 +204,11 @@ SETTLE = 200e-9
 FIT_PERIODS = 2
 
 
-def two_tone_gains(path, f_lo, f_if):
-    """Wanted and image conversion gains (dB, IF over RF pin) of a run whose tone moves to the image at IMAGE_START.
+def two_tone_gains(path, f_lo, f_if, emf=None):
+    """Wanted and image conversion gains (dB) of a run whose tone moves to the image at IMAGE_START.
 
-    Each gain is fitted over the last FIT_PERIODS IF periods before the change and before the end.
+    Each gain is the IF over the RF pin, or over the source EMF amplitude where emf is given, fitted over the last
+    FIT_PERIODS IF periods before the change and before the end.
     """
     wave = read_table(path, ["time", "v(if_p)", "v(if_n)", "v(rf_in)"])
     time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
@@ -208,5 +216,9 @@ def two_tone_gains(path, f_lo, f_if):
         raise MeasureError("the run ends before the image tone has settled and been fitted")
     gains = []
     for end, f_rf in ((IMAGE_START, f_lo / 2 + f_if), (time[-1], f_lo / 2 - f_if)):
-        gains.append(window_gain_db(time, output, wave["v(rf_in)"], f_if, f_rf, end - FIT_PERIODS / f_if, end))
+        start = end - FIT_PERIODS / f_if
+        if emf is None:
+            gains.append(window_gain_db(time, output, wave["v(rf_in)"], f_if, f_rf, start, end))
+        else:
+            gains.append(gain_db(sine_fit(time, output, f_if, start, end)[0], emf))
     return tuple(gains)

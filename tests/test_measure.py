@@ -130,14 +130,38 @@ def test_compression_point_not_reached_and_bad_input():
 
 # NOISE
 
-def test_dsb_noise_factor_known_answer():
+def test_noise_factor_equal_sidebands_known_answer():
     density = 4 * 1.380649e-23 * 290 * 50
-    gain = 10.0
-    baseband = 2 * density * gain ** 2 * 1e6  # as much as the source gives in both sidebands
-    assert measure.dsb_noise_factor(1.5, baseband, 1e6, density, gain) == pytest.approx(2.5)
-    assert measure.dsb_noise_factor(1.5, 0.0, 1e6, density, gain) == pytest.approx(1.5)
+    gain = 100.0
+    baseband = 2 * density * gain * 1e6  # as much as the source gives through both sidebands
+    dsb, ssb = measure.noise_factor((1.5, 1.5), (gain, gain), baseband, 1e6, density)
+    assert dsb == pytest.approx(2.5)
+    assert ssb == pytest.approx(5.0)
+    assert measure.noise_factor((1.5, 1.5), (gain, gain), 0.0, 1e6, density)[0] == pytest.approx(1.5)
+
+
+def test_noise_factor_image_reject_counts_one_sideband():
+    density = 4 * 1.380649e-23 * 290 * 50
+    wanted, image = 100.0, 100.0 * 10 ** (-40 / 10)
+    baseband = density * wanted * 1e6  # as much as the source gives through the wanted sideband
+    dsb, ssb = measure.noise_factor((1.2, 3.0), (wanted, image), baseband, 1e6, density)
+    assert dsb == pytest.approx(2.2, rel=1e-3)
+    assert ssb == pytest.approx(2.2, rel=1e-3)
+    assert ssb > dsb
+
+
+def test_noise_factor_weights_the_rf_part_by_each_sideband():
+    density = 1e-18
+    assert measure.noise_factor((1.0, 3.0), (3.0, 1.0), 0.0, 1.0, density)[0] == pytest.approx(1.5)
+    assert measure.noise_factor((3.0, 1.0), (1.0, 3.0), 0.0, 1.0, density)[0] == pytest.approx(1.5)
+    assert measure.noise_factor((3.0, 1.0), (3.0, 1.0), 0.0, 1.0, density)[0] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("rf, gains, baseband", [((0.5, 1.0), (1.0, 1.0), 1.0), ((1.0, 1.0), (0.0, 1.0), 1.0),
+                                                 ((1.0, 1.0), (1.0, -1.0), 1.0), ((1.0, 1.0), (1.0, 1.0), -1.0)])
+def test_noise_factor_refuses_bad_terms(rf, gains, baseband):
     with pytest.raises(measure.MeasureError):
-        measure.dsb_noise_factor(0.5, baseband, 1e6, density, gain)
+        measure.noise_factor(rf, gains, baseband, 1e6, 1e-18)
 
 
 # TRIM
@@ -175,6 +199,9 @@ def test_two_tone_gains_known_answer(tmp_path):
     wanted, unwanted = measure.two_tone_gains(tmp_path / "run.txt", f_lo, F_IF)
     assert wanted == pytest.approx(20.0, abs=0.05)
     assert unwanted == pytest.approx(-20.0, abs=0.05)
+    wanted, unwanted = measure.two_tone_gains(tmp_path / "run.txt", f_lo, F_IF, emf=0.02)
+    assert wanted == pytest.approx(20 * math.log10(0.1 / 0.02), abs=0.05)
+    assert unwanted == pytest.approx(20 * math.log10(0.001 / 0.02), abs=0.05)
 
 
 def test_read_table_fails_on_bad_files(tmp_path):

@@ -147,3 +147,23 @@ def test_break_moves_only_the_listed_terminals():
         stability.broken_copy("amp", cells, [("out", 1)], ["xmissing"])
     with pytest.raises(stability.BenchError):
         stability.broken_copy("amp", cells, [("bias", 1)], ["xdrive"])
+
+
+def test_crossing_margin_known_answer():
+    # A single-pole loop under unity at DC cannot cross; a gain that rises through unity at +90 deg and falls
+    # through it at -90 deg has 90 deg of margin at each.
+    s = 2j * np.pi * FREQUENCY
+    band = 30 * (s / (2 * np.pi * 1e6)) / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 1e6)) + 1e-9)
+    assert stability.crossing_margin(FREQUENCY, band + 1e-3) == pytest.approx(90, abs=6)
+    with pytest.raises(stability.BenchError):
+        stability.crossing_margin(FREQUENCY, 0.5 / (1 + s / (2 * np.pi * 1e6)))
+
+
+def test_crossing_margin_takes_the_worse_crossing():
+    s = 2j * np.pi * FREQUENCY
+    rising = 30 * (s / (2 * np.pi * 1e6)) / (1 + s / (2 * np.pi * 1e6)) ** 2
+    late_pole = 1 / (1 + s / (2 * np.pi * 3e7))
+    worse = stability.crossing_margin(FREQUENCY, rising * late_pole + 1e-3)
+    assert worse < stability.crossing_margin(FREQUENCY, rising + 1e-3) - 10
+    with pytest.raises(stability.BenchError):
+        stability.crossing_margin(FREQUENCY, two_pole(10, 1e4, 1e8))

@@ -3,16 +3,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from porphase import measure  # noqa: E402
+from porphase import measure, trim  # noqa: E402
 
 REFERENCE_END = 375e-9
 STEP = 175e-9
-LEVELS = [-29, -27, -25, -23, -21, -19, -17]
+LEVELS = [-28, -25, -22, -19, -16, -13, -10, -7, -5]
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 f_if = float(os.environ["SIGNOFF_F_IF"])
 f_rf = float(os.environ["SIGNOFF_F_LO"]) / 2 + f_if
-wave = measure.read_table(folder / "compression.txt", ["time", "v(if_p)", "v(if_n)", "v(rf_in)"])
+wave = measure.read_table(folder / "compression.txt", ["time", "v(if_p)", "v(if_n)", "v(rf_in)", "v(trim_code)"])
+print(f"trim_code = {trim.check_shipped(wave['v(trim_code)'], os.environ['SIGNOFF_CORNER'])}")
 time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
 
 

@@ -3,13 +3,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from porphase import measure  # noqa: E402
+from porphase import measure, trim  # noqa: E402
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 f_if = float(os.environ["SIGNOFF_F_IF"])
 f_rf = float(os.environ["SIGNOFF_F_LO"]) / 2 + f_if
 vdd = float(os.environ["SIGNOFF_VDD"])
-wave = measure.read_table(folder / "function.txt", ["time", "v(if_p)", "v(if_n)", "v(rf_in)", "v(ready)", "v(en)"])
+wave = measure.read_table(folder / "function.txt", ["time", "v(if_p)", "v(if_n)", "v(rf_in)", "v(ready)", "v(en)", "v(trim_code)"])
+print(f"trim_code = {trim.check_shipped(wave['v(trim_code)'], os.environ['SIGNOFF_CORNER'])}")
 time = wave["time"]
 output = wave["v(if_p)"] - wave["v(if_n)"]
 
