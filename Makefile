@@ -29,18 +29,25 @@ build/sequencer_smoke.vvp: rtl/sequencer.sv tests/logic/sequencer_smoke.sv | bui
 logic_smoke: build/sequencer_smoke.vvp
 	vvp -n $<
 
+# LAYOUT
+include layout/layout.mk
+
 # MAIN JOB AND TESTS
-.PHONY: setup function test signoff
+.PHONY: setup function test signoff trim_pins_check
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-function: setup logic
+function: setup logic layout
 	signoff sim signoff/porphase.toml function --corner tt
 
 # Every configuration in signoff/ is run whole; the pending list is printed first so the log shows what is open.
-signoff: logic
+signoff: logic layout trim_pins_check
 	cat signoff/pending
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+# The benches' trim pin drivers are generated from the trim table and committed.
+trim_pins_check:
+	$(PYTHON) scripts/trim_pins.py --check
 
 test: setup logic
 	$(PYTHON) -m pytest -q

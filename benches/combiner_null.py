@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -100,8 +101,26 @@ def null_db(wanted, image):
     return 20 * math.log10(wanted / image)
 
 
+def search(corner):
+    """The null at every code, for corners that the trim table does not hold (the crossing runs)."""
+    order = ports(corner.netlist)
+    copies = [(f"{sequence}{code}", sequence == "wanted", code) for code in trim.CODES for sequence in ("wanted", "image")]
+    text = DECK.format(header=corner.header, netlist=corner.netlist, vcm=VCM, f_if=corner.number("f_if"),
+                       copies="\n".join(copy_lines(name, upper, each, corner.vdd, order) for name, upper, each in copies),
+                       prints="".join(PRINT.format(copy=name) for name, _, _ in copies))
+    found = amplitudes(bench.run(corner.folder, "search", text), [name for name, _, _ in copies])
+    nulls = {code: null_db(found[f"wanted{code}"], found[f"image{code}"]) for code in trim.CODES}
+    code = measure.best_code(nulls)
+    print(f"code = {code}")
+    print(f"null_db = {nulls[code]:.3f}")
+    print(f"null_nominal_db = {nulls[trim.NOMINAL_CODE]:.3f}")
+
+
 def main():
     corner = bench.Corner()
+    if os.environ.get("COMBINER_NULL_SEARCH") == "1":
+        search(corner)
+        return
     code = trim.shipped_code(corner.name)
     log = bench.run(corner.folder, "null", deck(corner, code))
     found = amplitudes(log, ["wanted", "image", "wanted_nominal", "image_nominal"])

@@ -42,7 +42,11 @@ foreach code {codes}
   let y2 = abs(i(vprobe2)/v(c2))
   let y3 = abs(i(vprobe3)/v(c3))
   let y4 = abs(i(vprobe4)/v(c4))
-  echo "code $code output $&output y $&y1 $&y2 $&y3 $&y4"
+  let z1 = abs(v(c1))
+  let z2 = abs(v(c2))
+  let z3 = abs(v(c3))
+  let z4 = abs(v(c4))
+  echo "code $code output $&output y $&y1 $&y2 $&y3 $&y4 z $&z1 $&z2 $&z3 $&z4"
   destroy all
 end
 .endc
@@ -56,7 +60,9 @@ TONE_BODY = """.param t_en=2n
 
 
 def search(corner):
-    """Output amplitude and the four arm admittances at every code, for the upper and the lower sequence."""
+    """Output amplitude, the four admittances that the combiner presents and the four arm voltages at every code,
+    for the upper and the lower sequence. The arms are fed equal currents, so the arm voltages are in proportion
+    to the arm impedances that the switches see."""
     found = {}
     for sequence, sign in (("upper", 1), ("lower", -1)):
         arms = "\n".join(ARM.format(k=k, phase=(sign * 90 * (k - 1)) % 360) for k in range(1, 5))
@@ -66,7 +72,8 @@ def search(corner):
         for line in log.split("\n"):
             if line.startswith("code "):
                 words = line.split()
-                found.setdefault(int(words[1]), {})[sequence] = (float(words[3]), [float(word) for word in words[5:9]])
+                found.setdefault(int(words[1]), {})[sequence] = (float(words[3]), [float(word) for word in words[5:9]],
+                                                                 [float(word) for word in words[10:14]])
     if sorted(found) != list(trim.CODES) or any(len(entry) != 2 for entry in found.values()):
         raise bench.SimulationError("the trim search did not report every code in both sequences")
     return found
@@ -91,6 +98,7 @@ def main():
     rejection = {code: measure.gain_db(entry["upper"][0], entry["lower"][0]) for code, entry in table.items()}
     code = measure.best_code(rejection)
     spread = max(measure.spread(entry["upper"][1]) for entry in table.values())
+    impedance_spread = max(measure.spread(entry["upper"][2]) for entry in table.values())
     for each in trim.CODES:
         print(f"search_irr_code{each}_db = {rejection[each]:.3f}")
     print(f"trim_code = {code}")
@@ -100,6 +108,7 @@ def main():
     if code in (trim.CODES[0], trim.CODES[-1]):
         print(f"note: the trim search ended at code {code}, an end of the range", file=sys.stderr)
     print(f"arm_admittance_spread_pct = {spread * 100:.5f}")
+    print(f"arm_impedance_spread_pct = {impedance_spread * 100:.5f}")
 
     gains = {each: tone_gains(corner, each) for each in dict.fromkeys([shipped, trim.NOMINAL_CODE])}
     print(f"wanted_gain_db = {gains[shipped][0]:.4f}")

@@ -16,11 +16,12 @@ xcx6 lx sw sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrkeep sw vcm vss sky130_fd_pr__res_high_po w=1.41 l=42.15    $ 10 kohm, against the 5 kohm floor
 
 * SWITCHES
-* W = 120 um gives 22 ohm at ss_cold (V_GS about 1.07 V) against the 25 ohm budget; 24 fingers of 5 um.
-xsw1 sw ph1 a1 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
-xsw2 sw ph2 a2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
-xsw3 sw ph3 a3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
-xsw4 sw ph4 a4 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
+* W = 130 um gives 19.7 ohm at ss_cold and 23.1 ohm at ss_hot, extracted, against the 25 ohm budget; 26 fingers
+* of 5 um.
+xsw1 sw ph1 a1 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=21.45 as=22.9 pd=138.58 ps=149.16
+xsw2 sw ph2 a2 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=21.45 as=22.9 pd=138.58 ps=149.16
+xsw3 sw ph3 a3 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=21.45 as=22.9 pd=138.58 ps=149.16
+xsw4 sw ph4 a4 vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=21.45 as=22.9 pd=138.58 ps=149.16
 
 * ARMS
 * R_H = 1 kohm as two 2 kohm strips in parallel for matching area; C_H = 6 x 0.82 pF to vss so the RF current never
