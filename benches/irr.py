@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -110,6 +111,12 @@ def main():
     print(f"arm_admittance_spread_pct = {spread * 100:.5f}")
     print(f"arm_impedance_spread_pct = {impedance_spread * 100:.5f}")
 
+    # A mismatch sample is trimmed as a part on the tester is: the tones run at the code its own search found.
+    if os.environ.get("IRR_TRIM_EACH_SAMPLE") == "1":
+        wanted, image = tone_gains(corner, code)
+        print(f"wanted_gain_db = {wanted:.4f}")
+        print(f"irr_db = {measure.image_rejection_db(wanted, image):.3f}")
+        return
     gains = {each: tone_gains(corner, each) for each in dict.fromkeys([shipped, trim.NOMINAL_CODE])}
     print(f"wanted_gain_db = {gains[shipped][0]:.4f}")
     print(f"irr_db = {measure.image_rejection_db(*gains[shipped]):.3f}")

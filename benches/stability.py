@@ -46,9 +46,11 @@ LOOPS = [
 
 FREQUENCIES = "dec 40 1e3 20e9"
 # The OTA with its feedback network has a second operating point with both outputs near vdd and the input pair cut
-# off. At ss_cold gmin stepping failed and the transient fallback settled there, so the operating point is found
-# by source stepping alone, which ramps the supply as power-up does.
-OPERATING_POINT = ".options gminsteps=0 srcsteps=100"
+# off, and ngspice's stepping landed there or failed at ss_cold, depending on the loop cut and the options. So each
+# deck is first powered up in a transient from every node at 0 V, and its final node voltages become the guess for
+# the operating point of the AC runs.
+SUPPLY_RAMP = "pwl(0 0 100n {vdd})"
+SETTLE = "tran 1n 3u uic"
 
 KIT_CELLS = bench.KIT_CELLS
 NETWORK = ["bias", "ota", "transconductor", "switch_bank", "combiner"]
@@ -214,7 +216,7 @@ def write_deck(loop, cells, header, netlist, folder):
 {text}
 {environment(cells, loop, renamed, extra_nodes)}
 {chr(10).join(probes)}
-{OPERATING_POINT}
+{{nodeset}}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -227,9 +229,54 @@ wrdata {loop.figure}_current.txt {' '.join(quantities)}
 .endc
 .end
 """
-    path = Path(folder) / f"{loop.figure}.sp"
-    path.write_text(deck)
-    return path
+    return deck
+
+
+def settle_deck(deck):
+    """The AC deck turned into a power-up transient that writes every node voltage."""
+    head, _, _ = deck.partition(".control")
+    head = head.replace("{nodeset}", "")
+    for source in ("vsup vdd 0 {vdd}", "vref_supply vddref 0 {vdd}"):
+        if source not in head:
+            raise BenchError(f"the deck has no supply line '{source}' to ramp")
+        name, plus, minus, _ = source.split(" ", 3)
+        head = head.replace(source, f"{name} {plus} {minus} {SUPPLY_RAMP}")
+    return head + f""".control
+set wr_singlescale
+set wr_vecnames
+{SETTLE}
+wrdata settle.txt all
+.endc
+.end
+"""
+
+
+def final_voltages(path):
+    """{node: volts} at the last time point of a wrdata file of every vector; branch currents are left out."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            last = None
+            for line in handle:
+                if line.strip():
+                    last = line.split()
+    except OSError as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+    if last is None or len(last) != len(names) or names[0] != "time":
+        raise BenchError(f"{path} holds no complete row of node voltages")
+    try:
+        values = [float(word) for word in last]
+    except ValueError:
+        raise BenchError(f"{path} holds a value that is not a number") from None
+    found = {name: value for name, value in zip(names[1:], values[1:]) if "#" not in name and "[" not in name}
+    if not found or not all(np.isfinite(list(found.values()))):
+        raise BenchError(f"{path} gives no finite node voltages")
+    return found
+
+
+def nodeset_lines(voltages):
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in voltages]
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in zip(names, voltages.values()))
 
 
 # ARITHMETIC
@@ -321,7 +368,9 @@ def worst(margins):
 def measure(loop, cells, header, netlist, folder):
     deck = write_deck(loop, cells, header, netlist, folder)
     try:
-        bench.run(folder, deck.stem, deck.read_text(), minutes=10)
+        bench.run(folder, f"{loop.figure}_settle", settle_deck(deck), minutes=10)
+        guess = nodeset_lines(final_voltages(Path(folder) / "settle.txt"))
+        bench.run(folder, loop.figure, deck.replace("{nodeset}", guess), minutes=10)
     except bench.SimulationError as error:
         raise BenchError(f"ngspice failed: {error}") from None
     signs = [sign for _, sign in loop.nets]

@@ -20,9 +20,9 @@ xmrep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 p
 * ERROR AMPLIFIER
 * Senses the inverter output at gate_p, where rbias_p has already filtered the RF, against the replica. A PMOS
 * pair, because its inputs sit 0.6 to 1.3 V up while the NMOS gate it drives needs 0.5 to 0.75 V.
-xmafeed apbias ib_gm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ half of ib_gm
+xmafeed apbias ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ one ib_gm
 xmapd apbias apbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmatail atail apbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmatail atail apbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.9 ps=17.16    $ 2 ib_gm: slews the 3 pF on gate_n within about 40 ns of wake-up
 xmain amir gate_p atail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ lvt leaves the tail room at ff_hot
 xmaref nbias rep atail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmamir amir amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
