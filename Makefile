@@ -53,3 +53,14 @@ test: setup logic
 	$(PYTHON) -m pytest -q
 	$(MAKE) logic_smoke
 	$(MAKE) signoff
+
+# STUDIES OUTSIDE CI
+# Each runs once and its figures are recorded by hand in doc/crossings.md and doc/mismatch.md.
+.PHONY: crossings mismatch
+crossings: logic layout
+	signoff sim studies/crossings.toml transconductor stability startup null --out build/studies/crossings
+	$(PYTHON) scripts/study_table.py build/studies/crossings/spec/values.csv
+
+mismatch: logic layout
+	signoff sim studies/mismatch.toml irr_trimmed --samples 16 --out build/studies/mismatch
+	$(PYTHON) scripts/study_table.py build/studies/mismatch/spec/values.csv

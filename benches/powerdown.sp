@@ -12,10 +12,13 @@ porphase power-down bench: idle supply current with the LO and clk_seq running
 rsource rf_in 0 {r_source}
 
 .control
-save i(vdd) v(vdd) v(xtop.ph1) v(xtop.bias_en)
+save i(vdd) i(vreference) v(vdd) v(xtop.ph1) v(xtop.bias_en)
 tran 5p 300n 0 20p
 let supply_ua = -i(vdd)*1e6
 meas tran idd_ua avg supply_ua from=150n to=300n
+* iref's 20 uA comes from its own rail and leaves to vss in power-down; the total counts it too.
+let total_ua = -(i(vdd)+i(vreference))*1e6
+meas tran idd_with_iref_ua avg total_ua from=150n to=300n
 meas tran ph1_max_v max v(xtop.ph1) from=150n to=300n
 .endc
 

@@ -102,18 +102,17 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - A bias block of plain mirrors from a fixed 20 uA copies a flat current, so gm falls 20 to 25% from 27 to
        125 C and the hot noise figure passes 10 dB.
      - serious
-     - iref stays 20 uA at every corner. Half of ib_gm comes from a constant-gm core in the bias block, whose
-       current rises as mobility falls, and half from iref: the core alone fell 40% at ss_cold, where res high
-       and the cold mobility both cut it. The core's start-up circuit is in the start-up bench, and its loop
-       gain is printed by the stability bench.
-     - ``startup``, ``stability``, ``noise`` at ss_hot and ff_hot
+     - The transconductor's current is now set by a replica (case 14), so ib_gm only needs to hold the inverter
+       within 25% of tt. A copy of the constant-gm core swung too far over the corners, so ib_gm is a copy of iref
+       alone, which still rises 3 to 21% at the hot corners. The constant-gm core sets the cascode gate, and its
+       start-up circuit is in the start-up bench.
+     - ``transconductor`` (``transconductor_gm``, ``transconductor_current``), ``startup``, ``noise``
    * - R4
      - Eight equal steps over 0.72 to 1.38 put the typical R1 C1 on an edge between codes, about 4% from the
        nearest, which caps image rejection near 34 dB at the typical corner.
      - serious
-     - Code 4 sits on the typical R1 C1. Three steps of 9.4% reach 0.72 below it and four of 7.2% reach 1.38
-       above it, so the worst residual is 4.7%.
-     - ``irr`` at tt (``search_irr_code4_db``), ``irr_mismatch``
+     - One code sits on the typical R1 C1 (case 19 gives the spacing).
+     - ``irr`` at tt (``search_irr_code3_db``), ``irr_mismatch``
 
 Cases worked through that hold: the Johnson loop keeps its phase order from any of its four states, so
 releasing div_rst at any LO phase cannot flip the sideband; en low as an asynchronous clear meets recovery,

@@ -167,3 +167,30 @@ def test_crossing_margin_takes_the_worse_crossing():
     assert worse < stability.crossing_margin(FREQUENCY, rising + 1e-3) - 10
     with pytest.raises(stability.BenchError):
         stability.crossing_margin(FREQUENCY, two_pole(10, 1e4, 1e8))
+
+
+def test_final_voltages_take_the_last_row_and_skip_currents(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text("time vdd xota.x_p vsup#branch\n0 0 0 0\n3e-6 1.8 0.75 -0.004\n")
+    assert stability.final_voltages(path) == {"vdd": 1.8, "xota.x_p": 0.75}
+    lines = stability.nodeset_lines({"vdd": 1.8, "v(xota.x_p)": 0.75}).splitlines()
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xota.x_p)=0.75"]
+
+
+@pytest.mark.parametrize("text", ["", "time vdd\n", "time vdd\n0 0\n3e-6 nan\n", "time vdd\n0 0\n3e-6\n", "vdd time\n1 2\n"])
+def test_final_voltages_refuse_bad_files(tmp_path, text):
+    path = tmp_path / "settle.txt"
+    path.write_text(text)
+    with pytest.raises(stability.BenchError):
+        stability.final_voltages(path)
+    with pytest.raises(stability.BenchError):
+        stability.final_voltages(tmp_path / "absent.txt")
+
+
+def test_settle_deck_ramps_both_supplies():
+    deck = "t\nvsup vdd 0 {vdd}\nvref_supply vddref 0 {vdd}\n{nodeset}\n.control\nac dec 1 1 2\n.endc\n.end\n"
+    settled = stability.settle_deck(deck)
+    assert "vsup vdd 0 pwl(0 0 100n {vdd})" in settled and "vref_supply vddref 0 pwl(0 0 100n {vdd})" in settled
+    assert "ac dec" not in settled and stability.SETTLE in settled and "{nodeset}" not in settled
+    with pytest.raises(stability.BenchError):
+        stability.settle_deck("t\nvsup vdd 0 1.8\n.control\n.endc\n")
