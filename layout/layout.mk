@@ -33,4 +33,16 @@ build/layout/combiner.gds: layout/combiner.tcl cells/combiner.spice
 combiner_png: build/layout/combiner.gds scripts/layout_png_combiner.py
 	$(PYTHON_EXE) scripts/layout_png_combiner.py $< doc/combiner.png --width 640
 
+# MERGED EXTRACTION
+# Magic extracts each finger as a device of its own, which made the whole-circuit transients 2.4 times slower.
+# The benches take the extraction with the fingers of each transistor merged; signoff checks it against the
+# schematic and against Magic's capacitance.
+.PHONY: merged
+layout: merged
+merged: build/merged/switch_bank.spice build/merged/combiner.spice
+
+build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON_EXE) scripts/merge_fingers.py build/extracted/$*.spice $@
+
 .DEFAULT_GOAL := $(layout_previous_goal)

@@ -13,7 +13,7 @@ rf_in --[transconductor]--Cc--+-- lx --(10 nH, Q 10, off core)-- vss
                         [switch_bank]  Cx, 4 x nfet_01v8, arms R_H to vcm, C_H to vss
                           a1 a2 a3 a4
                            |  |  |  |
-                        [combiner]  RC polyphase, R1 trim, R_S, R_F
+                        [combiner]  RC polyphase, R1 trim, R_S, R_F <-- sel0..7 --[trim_decoder]<-- trim0..2
                               |
                             [ota] ------------------------------> if_p, if_n
 lo_p, lo_n --[lo_generator]--> ph1..ph4 (25%, 900 MHz)
@@ -22,7 +22,9 @@ iref --[bias]--> ib_gm, ib_ota, vcm
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, one block a file, and the top cell
-`cells/porphase.spice` only wires them. The sequencer is SystemVerilog in `rtl/`, run in the benches through
+`cells/porphase.spice` only wires them. The switch bank and the combiner are drawn by Magic Tcl scripts in
+`layout/` from the kit's device generators, and every bench simulates them from their extracted netlists
+(capacitance only). The sequencer is SystemVerilog in `rtl/`, run in the benches through
 ngspice's d_cosim with Icarus, and as kit standard cells from Yosys in the power-down bench.
 
 ## Operation
@@ -32,16 +34,19 @@ later it releases div_rst, one cycle after that it raises sw_en, and seven cycle
 output at once. The LO divider is a Johnson loop of TSPC flops clocked on both LO edges, so ph2 always follows
 ph1 by a quarter of the 900 MHz period and the wanted sideband cannot flip.
 
-The trim pins scale every R1 of the polyphase stage together. Code 4 sits on the typical R1 C1, and the codes
-give R1 = 0.751, 0.807, 0.867, 0.931, 1.000, 1.098, 1.206 and 1.325 of nominal for codes 0 to 7 (trim2 is the
-most significant bit). The trim search of the `irr` bench found these codes in the sign-off run named under Results:
+The trim pins scale every R1 of the polyphase stage together (trim2 is the most significant bit). Codes 0 to 7
+give R1 = 0.759, 0.832, 0.912, 1.000, 1.076, 1.157, 1.245 and 1.339 of nominal. Code 3 sits on the typical R1 C1,
+three steps of 9.6% lie below it and four of 7.6% above. They cover R1 C1 from 0.72 to 1.38 of nominal with a
+worst residual of 4.6% at the slow end (R1 C1 of 1.38), which alone limits the image rejection to about 32.6 dB.
+The part ships with one code per corner, held in `cells/trim_codes.csv`. Every bench applies its corner's code,
+and the trim search of the `irr` bench must find the same code there (the project row `trim_code_shipped`):
 
 | corner | code |
 |---|---|
-| tt | 4 |
+| tt | 3 |
 | ss_cold | 1 |
 | ss_hot | 0 (an end of the range) |
-| ff_hot | 7 (an end of the range) |
+| ff_hot | 6 |
 
 iref must be 20 uA at every corner; it is taken to vss in power-down. en must be low while vdd ramps.
 
