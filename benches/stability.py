@@ -33,7 +33,7 @@ LOOPS = [
     # common-mode break sits at the outputs, where every common-mode loop passes.
     Loop("pm_ota_cm_deg", "ota", [("out_p", 1), ("out_n", 1)], ["xm2p", "xmp2p", "xm2n", "xmp2n"]),
     # The first-stage common-mode loop (sense resistors, xcm, xmxcm, tail) closes inside the OTA, and the load
-    # bias loop (xmf, xmpf, xmpl, xrfilt) reaches the loads' gates through vbload; each is cut on its own.
+    # bias loop (CMFB slow half, fold, load diode) reaches the loads' gates through vbload; each is cut on its own.
     Loop("ota_first_cm_peak_gain", "ota", [("xcm", 1)], ["xmxcm"], side="loaded", kind="peak_gain"),
     Loop("pm_ota_load_bias_deg", "ota", [("vbload", 1)], ["xmlp", "xmln"], side="loaded"),
     Loop("pm_vcm_deg", "bias", [("vcm", 1)], ["xmefb"], side="loaded"),

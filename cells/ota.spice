@@ -4,13 +4,13 @@
 xinvp enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long L so it leaks nothing while enabled
 xinvn enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Every PMOS source hangs from this hvt header, so lvt leakage cannot reach an on pull-down in power-down.
-xhdr vdda enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=16 ad=26.1 as=26.1 pd=185.2 ps=185.2    $ about 40 mV drop at 1.35 mA
+xhdr vdda enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=16 ad=26.1 as=26.1 pd=185.2 ps=185.2    $ about 35 mV drop at 1.45 mA
 xpdxp x_p enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdxn x_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdc1 dc1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdc2 dc2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdc3 dc3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdvb vbref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdvb vbload enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * vdda and the nodes that hang from it are held at vss too. Left to leakage they stalled the whole circuit's
 * power-down operating point in dynamic gmin stepping. ib_ota follows vdda, not vdd, so that xmpd has no voltage
 * across it in power-down.
@@ -19,11 +19,17 @@ xpdvdda vdda enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpdtail tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdct ctail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdfold fold enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdrep replica enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdlat latched enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpddm dc3_mid enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdfm fold_mid enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdft fold_top enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdvt vbload_top enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS MIRROR
 * lvt keeps ib_ota near vdd - 0.9 V at ss_cold, which leaves room for the cascoded sink in bias.
 xmpd ib_ota ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ unit, 20 uA at 3.3 uA/um keeps vdsat low for the tail at ss_cold
-xmpt tail ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=30 ad=27.84 as=27.84 pd=201.3 ps=201.3    $ 30 units, 600 uA, about 540 uA of it in the pair
+xmpt tail ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=186 l=0.5 nf=31 ad=28.71 as=28.71 pd=207.6 ps=207.6    $ 31 units, 620 uA, about 530 uA of it in the pair
 xmpc ctail ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16    $ 2 units, 40 uA CMFB tail
 xmp2p out_p ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=14 ad=13.92 as=13.92 pd=100.6 ps=100.6    $ 14 units, about 330 uA output
 xmp2n out_n ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=14 ad=13.92 as=13.92 pd=100.6 ps=100.6
@@ -43,7 +49,7 @@ xrxn x_n xcm vss sky130_fd_pr__res_high_po w=0.5 l=150
 xcxp x_p xcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5    $ 50 fF, keeps the xcm pole out of the CM loop
 xcxn x_n xcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmxcm tail xcm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 1/16 of xm2p, about 22 uA
-xmsink tail dc1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16    $ fast CMFB path, 4 x xmc3, about 40 uA
+xmsink tail dc1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ fast CMFB path, 6 x xmc3, about 65 uA
 
 * OUTPUT STAGE
 xm2p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=13.05 as=13.05 pd=95.22 ps=95.22    $ vdsat near 0.1 V for the 0.2 V low swing
@@ -63,15 +69,34 @@ xmc1b dc3 ocm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=
 xmc2 dc2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 xmc3 dc1 dc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ short L keeps the pole at dc1 high
 xmc4 dc2 dc2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc5 dc3 dc3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ long L so xmf copies it at a 0.7 V higher drain
 
 * LOAD BIAS
 * The load gates need about 1 V, above the CMFB pair's drain range, so the slow half of the CMFB current is folded
-* to a PMOS mirror. It must come from the CMFB: with a fixed load bias the outputs latch at vdd, where the inputs
-* follow them up and cut the pair off.
-xmf fold dc3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpf fold fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpl vbref fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 ad=4.35 as=4.35 pd=31.45 ps=31.45    $ 3 x xmpf, so the load gates charge within about 50 ns of wake-up
-xmlb vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.68 ps=5.68    $ 1/7.8 of a load, balances the CMFB pair at tt
-xrfilt vbref vbload vss sky130_fd_pr__res_high_po w=0.5 l=77    $ 50 kohm with the 0.47 pF of load gates, near 7 MHz
+* to a PMOS mirror into the diode xmlb. Most of the diode current comes from a replica of the tail instead, so that
+* the loads follow the pair current over the corners and the CMFB only trims them, which holds the loop through
+* vbload to a gain near 2.5. xmrs sits at the tail's own source-drain voltage behind xmrt, whose gate is at the input
+* common mode. That voltage moves from 0.4 to 1 V over the corners, and at L = 0.5 um a plain ib_ota mirror into the
+* diode does not follow the tail current.
+xmrs replica ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=7.45 l=0.5 ad=2.16 as=2.16 pd=15.48 ps=15.48    $ 1.24 units, 25 uA
+xmrt dc3 vcm replica vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=4 ad=9.57 as=9.57 pd=67.74 ps=67.74    $ current density of xm1p
+* Self-cascoded mirrors hold the drains of each pair near one voltage, so the ratios stay within 3% at every corner.
+xmc5 dc3_mid dc3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc5c dc3 dc3 dc3_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmf fold_mid dc3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfc fold dc3 fold_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmpf fold_top fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 ad=4.35 as=4.35 pd=31.45 ps=31.45
+xmpfc fold fold fold_top vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.45 ps=61.45
+xmpl vbload_top fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 ad=4.35 as=4.35 pd=31.45 ps=31.45
+xmplc vbload fold vbload_top vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.45 ps=61.45
+xmlb vbload vbload vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 1/8 of a load; this shape tracks the loads within 1% over the corners
+
+* LATCH RELEASE
+* With outputs near vdd the inputs follow them up and cut the pair off, while the replica keeps the loads on, so
+* that state would hold. xmc1a then carries almost nothing: once its copy falls below the 3.3 uA of xmlref, latched
+* rises and pulls both outputs down until the CMFB takes over. In normal operation it sits within 70 mV of vss. It
+* also pulses for up to 10 ns at wake-up, before xmc1a conducts, while the outputs are still at vss.
+xmlsense latched dc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlref latched ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrelp out_p latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreln out_n latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ota

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second reading of the plan added four cases (R1 to R4 below). We keep every finding here with the test or run
+A second reading of the plan added four cases (R1 to R4 below), and a review of the first cut, reading its
+netlists, benches, logs and waveforms, added cases 11 to 20. We keep every finding here with the test or run
 that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named.
 
 .. list-table::
@@ -113,6 +114,81 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - serious
      - One code sits on the typical R1 C1 (case 19 gives the spacing).
      - ``irr`` at tt (``search_irr_code3_db``), ``irr_mismatch``
+   * - 11
+     - The noise estimate divided the baseband noise by 2 k T R_s G^2, as if the source's noise reached the IF
+       through both sidebands at the wanted gain. The combiner rejects the image by 35 to 50 dB, so the figures
+       read 2 dB low. Corrected, the first cut was 9.1 dB at tt, 11.2 dB at ss_hot and 10.05 dB at ff_hot.
+     - serious
+     - The bench takes F = N_out / (k T0 B (G_usb + G_lsb)) with both sideband gains measured from the source
+       EMF at the corner's shipped code, and prints nf_dsb_db, nf_ssb_db and the image gain. The combiner's
+       impedance went down by a third and R_H up to 1 kohm.
+     - ``noise`` at tt, ss_hot and ff_hot (``noise_figure``); known answers in ``tests/test_measure.py``,
+       one of them an image-reject case
+   * - 12
+     - function, compression and noise ran at code 4 at every corner, while the part ships with the search's code.
+     - serious
+     - One committed table, ``cells/trim_codes.csv``, holds the shipped code of each corner. Every bench applies
+       it through generated trim sources and refuses a run whose applied code differs; only irr_untrimmed uses
+       the nominal code.
+     - ``irr`` (``trim_code_shipped``), the post scripts of ``function``, ``compression`` and ``irr_mismatch``,
+       ``tests/test_trim.py``
+   * - 13
+     - The LO pre-drivers (3 um nfet into 66 um of gate) gave 57 ps rises, and a phase spent 22.1% of the period
+       above the switch conduction level at tt.
+     - serious
+     - LO_FIX
+     - ``lo_generator`` block bench at each corner, ``reenable``
+   * - 14
+     - The transconductor's diode and inverter fell in different model bins at different drain voltages, so the
+       current ratio ran from 85 at ss_cold to 138 at ff_hot.
+     - serious
+     - One PMOS unit of the inverter, diode-connected, carries 4.8 ib_gm, and an error amplifier sets the NMOS
+       gate so that the inverter's output sits at the replica's drain. gm is 47 to 55 mS and the current 0.81 to
+       1.21 of tt.
+     - ``transconductor`` (``transconductor_gm``, ``transconductor_current``), ``stability``
+       (``pm_gm_replica_deg``)
+   * - 15
+     - The start-up bench started both runs with uic, so the constant-gm core began conducting.
+     - serious
+     - Both runs start from the operating point with bias_en low, the power-down state (vbp at vdd, n1 at 0); the
+       first holds it for 50 ns of transient, the second starts with the OTA outputs at vdd. A planted fault moves
+       the kick device's gate to n1.
+     - ``startup`` (``bias_startup``, ``startup_from_zero_current``), fault ``startup_kick_gate``
+   * - 16
+     - arm_admittance_match was 0 by construction, since the search drove identical ideal arms into summing
+       nodes held by 0 V sources.
+     - serious
+     - The trim search now feeds the switch bank's own arms with quadrature currents into the extracted
+       combiner with the OTA in its loop. The admittances then differ by 8 to 14% and the arm impedances by 2 to
+       5%, because o1 and o3 see the OTA's virtual ground, about 170 ohm of reactance at 10 MHz, while o2 and o4
+       see vcm. The search trims against the whole output, so this error is inside every image rejection figure;
+       the row could not be met in any form that still measures the arms, and it was dropped. The spreads are
+       printed.
+     - ``irr`` (``arm_admittance_spread_pct``, ``arm_impedance_spread_pct``, ``image_rejection``)
+   * - 17
+     - The compression sweep ended at -17 dBm before the gain had fallen 1 dB at tt and ff_hot.
+     - minor
+     - The sweep runs from -28 to -5 dBm in steps of 175 ns, 3 dB apart up to -7 dBm.
+     - ``compression`` (``input_p1db``)
+   * - 18
+     - The output common mode rang at wake-up near 22 MHz. The OTA's first-stage common-mode loop and its load
+       bias loop were not in the stability bench.
+     - minor
+     - OTA_FIX
+     - ``stability`` (``ota_first_cm_peak_gain``, ``pm_ota_load_bias_deg``)
+   * - 19
+     - The upper trim codes stepped 9.8%, so ff_hot fell between two codes; the text described the steps the
+       other way round.
+     - minor
+     - Code 3 sits on the typical R1 C1 with three steps of 9.6% below and four of 7.6% above, for a worst
+       residual of 4.6% at R1 C1 of 1.38 (about 32.6 dB of image rejection from the trim alone).
+     - ``irr`` at every corner, ``combiner`` configuration (``polyphase_null``)
+   * - 20
+     - Only one enable was simulated, so the phase order after re-enables, short en pulses and en falling during
+       the divider release was not shown.
+     - serious
+     - REENABLE_FIX
+     - ``reenable`` (``reenable_phase_order``)
 
 Cases worked through that hold: the Johnson loop keeps its phase order from any of its four states, so
 releasing div_rst at any LO phase cannot flip the sideband; en low as an asynchronous clear meets recovery,

@@ -56,7 +56,7 @@ cln out_n 0 1p
 .control
 * OPERATING POINT
 op
-print i(vsup_cl) v(vcm) v(op_ol) v(on_ol) v(out_p) v(out_n) v(xcl.vdda) v(ib_ota2)
+print i(vsup_cl) v(vcm) v(op_ol) v(on_ol) v(out_p) v(out_n) v(xcl.vdda) v(ib_ota2) v(xcl.latched)
 * Saturation margin (vds - vdsat) of each stack of the closed-loop amplifier, PMOS as magnitudes
 let margin_xmpt = abs(@m.xcl.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_xmpc = abs(@m.xcl.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -64,16 +64,18 @@ let margin_xmp2p = abs(@m.xcl.xmp2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.
 let margin_xm1p = abs(@m.xcl.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_xmc1a = abs(@m.xcl.xmc1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmc1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_xmc2 = abs(@m.xcl.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_xmpl = abs(@m.xcl.xmpl.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmpl.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+* The self-cascoded mirrors of the load bias need only their upper devices in saturation.
+let margin_xmplc = abs(@m.xcl.xmplc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmplc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_xmrs = abs(@m.xcl.xmrs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmrs.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_xmrt = abs(@m.xcl.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_xmlp = @m.xcl.xmlp.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmlp.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_xm2p = @m.xcl.xm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xm2p.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_xmsink = @m.xcl.xmsink.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_xmxcm = @m.xcl.xmxcm.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmxcm.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_xmc3 = @m.xcl.xmc3.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmc3.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_xmc5 = @m.xcl.xmc5.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmc5.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_xmf = @m.xcl.xmf.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmf.msky130_fd_pr__nfet_01v8[vdsat]
-print margin_xmpt margin_xmpc margin_xmp2p margin_xm1p margin_xmc1a margin_xmc2 margin_xmpl
-print margin_xmlp margin_xm2p margin_xmsink margin_xmxcm margin_xmc3 margin_xmc5 margin_xmf
+let margin_xmfc = @m.xcl.xmfc.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmfc.msky130_fd_pr__nfet_01v8[vdsat]
+print margin_xmpt margin_xmpc margin_xmp2p margin_xm1p margin_xmc1a margin_xmc2 margin_xmplc margin_xmrs margin_xmrt
+print margin_xmlp margin_xm2p margin_xmsink margin_xmxcm margin_xmc3 margin_xmfc
 
 * OPEN-LOOP GAIN
 ac dec 40 1e3 3e9
