@@ -49,7 +49,7 @@ xrxn x_n xcm vss sky130_fd_pr__res_high_po w=0.5 l=150
 xcxp x_p xcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5    $ 50 fF, keeps the xcm pole out of the CM loop
 xcxn x_n xcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmxcm tail xcm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 1/16 of xm2p, about 22 uA
-xmsink tail dc1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ fast CMFB path, 6 x xmc3, about 65 uA
+xmsink tail dc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ fast CMFB path, 6 x xmc3, about 65 uA
 
 * OUTPUT STAGE
 xm2p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=13.05 as=13.05 pd=95.22 ps=95.22    $ vdsat near 0.1 V for the 0.2 V low swing
@@ -67,8 +67,11 @@ xcsn out_n ocm sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xmc1a dc1 ocm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16    $ 10 uA each half, weak inversion for a small CM offset
 xmc1b dc3 ocm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmc2 dc2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
-xmc3 dc1 dc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ short L keeps the pole at dc1 high
-xmc4 dc2 dc2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The diodes under the CMFB pair and the mirrors from them are lvt. Standard nfet diodes sat at 0.71 to 0.75 V at
+* ff, 1.62 V and 125 C, too close to the pair's source, which sits only 0.3 V above vcm there. The pair and xmrt
+* then fell into triode, and the CMFB ran out of range with the outputs 100 mV low.
+xmc3 dc1 dc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ short L keeps the pole at dc1 high
+xmc4 dc2 dc2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOAD BIAS
 * The load gates need about 1 V, above the CMFB pair's drain range, so the slow half of the CMFB current is folded
@@ -77,13 +80,13 @@ xmc4 dc2 dc2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 p
 * vbload to a gain near 2.5. xmrs sits at the tail's own source-drain voltage behind xmrt, whose gate is at the input
 * common mode. That voltage moves from 0.4 to 1 V over the corners, and at L = 0.5 um a plain ib_ota mirror into the
 * diode does not follow the tail current.
-xmrs replica ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=7.45 l=0.5 ad=2.16 as=2.16 pd=15.48 ps=15.48    $ 1.24 units, 25 uA
+xmrs replica ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98    $ 1.2 units, 24 uA
 xmrt dc3 vcm replica vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=4 ad=9.57 as=9.57 pd=67.74 ps=67.74    $ current density of xm1p
 * Self-cascoded mirrors hold the drains of each pair near one voltage, so the ratios stay within 3% at every corner.
-xmc5 dc3_mid dc3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc5c dc3 dc3 dc3_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xmf fold_mid dc3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfc fold dc3 fold_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmc5 dc3_mid dc3 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc5c dc3 dc3 dc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmf fold_mid dc3 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfc fold dc3 fold_mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmpf fold_top fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 ad=4.35 as=4.35 pd=31.45 ps=31.45
 xmpfc fold fold fold_top vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.45 ps=61.45
 xmpl vbload_top fold vdda vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 ad=4.35 as=4.35 pd=31.45 ps=31.45
@@ -95,7 +98,7 @@ xmlb vbload vbload vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10
 * that state would hold. xmc1a then carries almost nothing: once its copy falls below the 3.3 uA of xmlref, latched
 * rises and pulls both outputs down until the CMFB takes over. In normal operation it sits within 70 mV of vss. It
 * also pulses for up to 10 ns at wake-up, before xmc1a conducts, while the outputs are still at vss.
-xmlsense latched dc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlsense latched dc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlref latched ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrelp out_p latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreln out_n latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

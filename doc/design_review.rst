@@ -174,7 +174,11 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - The output common mode rang at wake-up near 22 MHz. The OTA's first-stage common-mode loop and its load
        bias loop were not in the stability bench.
      - minor
-     - OTA_FIX
+     - Cut on its own at vbload, the load-bias loop had a gain of 14 and 22 to 30 deg of margin: the whole load
+       current came from the slow half of the CMFB. About 70% of it now comes from a replica of the tail, so the
+       CMFB only trims it (loop gain 2.3 to 2.7), the fast path is stronger, and a detector pulls both outputs
+       down if the CMFB pair is starved, which releases the state with both outputs near vdd. Every loop has 62
+       deg or more; the output common mode settles within 10 mV 100 ns after en at tt.
      - ``stability`` (``ota_first_cm_peak_gain``, ``pm_ota_load_bias_deg``)
    * - 19
      - The upper trim codes stepped 9.8%, so ff_hot fell between two codes; the text described the steps the

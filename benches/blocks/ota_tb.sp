@@ -70,10 +70,10 @@ let margin_xmrs = abs(@m.xcl.xmrs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc
 let margin_xmrt = abs(@m.xcl.xmrt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcl.xmrt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_xmlp = @m.xcl.xmlp.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmlp.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_xm2p = @m.xcl.xm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xm2p.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_xmsink = @m.xcl.xmsink.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_xmsink = @m.xcl.xmsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcl.xmsink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_xmxcm = @m.xcl.xmxcm.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmxcm.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_xmc3 = @m.xcl.xmc3.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmc3.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_xmfc = @m.xcl.xmfc.msky130_fd_pr__nfet_01v8[vds] - @m.xcl.xmfc.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_xmc3 = @m.xcl.xmc3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcl.xmc3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_xmfc = @m.xcl.xmfc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcl.xmfc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 print margin_xmpt margin_xmpc margin_xmp2p margin_xm1p margin_xmc1a margin_xmc2 margin_xmplc margin_xmrs margin_xmrt
 print margin_xmlp margin_xm2p margin_xmsink margin_xmxcm margin_xmc3 margin_xmfc
 

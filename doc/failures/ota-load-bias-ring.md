@@ -25,4 +25,4 @@ Two steps on the way did not work:
 - A plain ib_ota mirror as the fixed part left the output common mode up to 28 mV off vcm. The tail (L 0.5 um)
   changes its current by up to 17% against ib_ota with its source-drain voltage, and the mirror did not follow.
 - The 2.55/2 diode tracked the 10 um load fingers only within 7%, and a simple mirror from dc3 to the fold
-  drifted 3%. A 5/4 diode and self-cascoded mirrors hold the common mode within 12 mV of vcm at every corner.
+  drifted 3%. A 5/4 diode and self-cascoded mirrors hold the common mode within 13 mV of vcm at the sign-off corners and 16 mV at the crossings.
