@@ -136,7 +136,10 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - The LO pre-drivers (3 um nfet into 66 um of gate) gave 57 ps rises, and a phase spent 22.1% of the period
        above the switch conduction level at tt.
      - serious
-     - LO_FIX
+     - The drivers are skewed towards the phase start (svt final pull-ups on a rail of their own behind one hvt
+       header, weaker pre-driver pull-ups), so neighbouring phases meet at the conduction level with 7 to 22 ps
+       between them. The re-enable bench prints the duty above that level: 23.8% at tt, 22.1% at ss_cold,
+       22.6% at ss_hot and 23.4% at ff_hot, short of the 23.5% aimed at in the slow corners.
      - ``lo_generator`` block bench at each corner, ``reenable``
    * - 14
      - The transconductor's diode and inverter fell in different model bins at different drain voltages, so the
@@ -191,8 +194,22 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - Only one enable was simulated, so the phase order after re-enables, short en pulses and en falling during
        the divider release was not shown.
      - serious
-     - REENABLE_FIX
+     - The re-enable bench runs the co-simulated sequencer and the LO generator into the switch bank with en
+       pulsed at different clk_seq and LO phases (clk_seq runs 1/24 of an LO period slow each cycle), including
+       a 70 ns pulse shorter than the sequence and en falling during the div_rst release. It counts a phase out
+       of turn, two phases above the conduction level at once and a phase above it with sw_en low: none at any
+       corner over eight checked enables.
      - ``reenable`` (``reenable_phase_order``)
+
+Minor points of the first-cut review:
+
+- Power-down takes the 20 uA of iref to vss. The power-down bench prints the current into vdd alone
+  (``idd_ua``, the row) and with iref (``idd_with_iref_ua``).
+- vcm read 0.500 V at ss_cold against a 0.521 V reference, because xmemir's drain voltage differs from its
+  diode's. The follower's pull-down is now 50 uA (vcm 0.513 V at ss_cold in the start-up bench); the offset is
+  left, since vcm may lie anywhere from 0.5 to 0.75 V.
+- xmq, xmref, xmpf, xmota and xmc1b kept 71 to 78 mV of saturation margin at ff_hot. They were not resized.
+- The tank's loaded Q is near 1, so no figure relies on its selectivity until the model quantifies it.
 
 Cases worked through that hold: the Johnson loop keeps its phase order from any of its four states, so
 releasing div_rst at any LO phase cannot flip the sideband; en low as an asynchronous clear meets recovery,
