@@ -6,7 +6,7 @@ porphase re-enable bench: phase order after every enable, sequencer and LO gener
 
 * SETTINGS
 * clk_seq runs 1/24 of an LO period slow each cycle, so that successive enables release the divider at
-* ten different LO phases; at exactly 50 MHz every clk_seq edge would fall on the same LO phase.
+* ten different LO phases. At exactly 50 MHz every clk_seq edge would fall on the same LO phase.
 .param t_lo = {1/f_lo}
 .param t_seq = {1/f_seq+t_lo/24}
 .func edge(n) {5n+n*t_seq}
@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 vvcm vcm 0 0.55
 
 * LO AND SEQUENCER CLOCK
-* As in the whole-circuit fixture: complementary rail-to-rail LO and clk_seq, each from 50 ohm.
+* Complementary rail-to-rail LO and clk_seq, each from 50 ohm, as in the whole-circuit fixture.
 vlo_p lo_p_src 0 pulse(0 {vdd} 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
 vlo_n lo_n_src 0 pulse({vdd} 0 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
 rlo_p lo_p_src lo_p 50
@@ -76,6 +76,10 @@ rext lx_r 0 {r_ext}
 * post script judges the phases against.
 xreference vcm 0 vcm 0 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
 
+* ANALYSIS
+* The 20 ps step keeps a corner near five minutes. Between its samples the top of each edge is drawn straight,
+* which reads the time above the conduction level up to 0.6% of the period low and the gap a few ps wide
+* against a 2 ps step, so the block bench gives those two figures and this deck the order.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -138,8 +138,9 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - serious
      - The drivers are skewed towards the phase start (svt final pull-ups on a rail of their own behind one hvt
        header, weaker pre-driver pull-ups), so neighbouring phases meet at the conduction level with 7 to 22 ps
-       between them. The re-enable bench prints the duty above that level: 23.8% at tt, 22.1% at ss_cold,
-       22.6% at ss_hot and 23.4% at ff_hot, short of the 23.5% aimed at in the slow corners.
+       between them. The LO block bench at each corner, with a 2 ps step, gives 23.8 to 24.8% of the period
+       above that level, edges of 25 to 47 ps and 6.8 mW at tt. The re-enable deck's 20 ps step reads the same
+       figure up to 0.6% low (23.1 to 24.1% in the CI run), so it gates only the phase order.
      - ``lo_generator`` block bench at each corner, ``reenable``
    * - 14
      - The transconductor's diode and inverter fell in different model bins at different drain voltages, so the

@@ -122,7 +122,8 @@ def check(time, phases, sw_en, level, threshold, period, grace=1e-9, tolerance=N
     next in the order ph1, ph2, ph3, ph4, ph1, or one that does not come a quarter period (within tolerance, an
     eighth of it unless given) after the rise before it; no rise within grace of sw_en rising; and phases that
     stop before sw_en falls. sw_en is not timed to the LO, so the first pulse of an enable may start late: only
-    its order is checked, and it is left out of the duty, as is the last pulse, which sw_en falling may cut.
+    its order is checked, and it is left out of the duty. The last pulse, which sw_en falling may cut, is left
+    out of the duty and the gap.
     """
     if len(phases) != PHASES:
         raise MeasureError(f"the check takes {PHASES} phases, not {len(phases)}")
@@ -187,7 +188,7 @@ def check(time, phases, sw_en, level, threshold, period, grace=1e-9, tolerance=N
                 report.errors.append((next_start, f"ph{next_number + 1} rose after ph{number + 1} at {next_start * 1e9:.3f} ns"))
             elif count and abs(spacing - period / 4) > tolerance:
                 report.errors.append((next_start, f"ph{next_number + 1} rose {spacing * 1e12:.1f} ps after ph{number + 1} at {next_start * 1e9:.3f} ns"))
-            else:
+            elif count < len(pulses) - 2:
                 gaps.append(next_start - finish)
         if fall is not None and fall - pulses[-1][0] > period / 4 + tolerance:
             report.errors.append((fall, f"the phases stopped {(fall - pulses[-1][0]) * 1e9:.3f} ns before sw_en fell"))

@@ -87,6 +87,18 @@ def test_a_first_pulse_cut_by_sw_en_is_not_timed():
     assert report.duty_min == pytest.approx(0.25 - 15e-12 / PERIOD, abs=2e-4)
 
 
+def test_a_last_pulse_cut_by_sw_en_sets_no_gap():
+    time = uneven_time(14e-9)
+    waves = running(time, ENABLE)
+    rises = sorted((start, k) for k in range(4) for start, _ in phases.intervals(time, waves[k], LEVEL))
+    last_start, last = rises[-1]
+    early = trapezoids(time, [last_start - 22.5e-12 - 8e-12], 40e-12)
+    waves[last] = np.where(time > last_start - 0.1e-9, early, waves[last])
+    report = checked(time, waves, level_wave(time, ENABLE))
+    assert report.errors == []
+    assert report.gap_min == pytest.approx(15e-12, abs=0.5e-12)
+
+
 def test_crossings_interpolate_between_samples():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     rises, falls = phases.crossings(time, np.array([0.0, 1.0, 1.0, 0.0, 0.0]), 0.25)

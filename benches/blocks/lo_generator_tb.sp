@@ -13,7 +13,6 @@
 .param ten = 3.5n                      ; lo_en rises
 .param trelease = 5n                   ; div_rst falls
 .param tsw = 7n                        ; sw_en rises
-.param tstop = 15n
 
 * SUPPLY
 Vdd_src vdd 0 {vsupply}
@@ -70,6 +69,7 @@ save v(ph1) v(ph2) v(ph3) v(ph4) i(Vdd_src)
 tran 1p 15n 0 2p
 
 * WINDOWS
+* The control language cannot read .param values, so the LO period is given again.
 let tlo = 1/1.8e9
 let tdiv = 2*tlo
 let tm = 10n
