@@ -64,14 +64,8 @@ class BenchError(Exception):
 
 def subcircuits(text):
     """{name: (port list, body lines)} with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
     found, current = {}, None
-    for line in lines:
+    for line in bench.logical_lines(text):
         words = line.split()
         if not words:
             continue

@@ -94,6 +94,17 @@ def run(folder, name, body, minutes=30):
     return log
 
 
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined onto the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
 def value(log, name):
     """The number that a print, echo or meas line gave for name."""
     found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)

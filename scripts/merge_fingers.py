@@ -12,22 +12,15 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from porphase.bench import logical_lines  # noqa: E402
+
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 SIZES = ("ad", "pd", "as", "ps", "w", "l")
 
 
 class MergeError(ValueError):
     """A netlist line that cannot be read as the extraction writes it."""
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
 
 
 def transistor(line):
