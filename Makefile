@@ -64,3 +64,8 @@ crossings: logic layout
 mismatch: logic layout
 	signoff sim studies/mismatch.toml irr_trimmed --samples 16 --out build/studies/mismatch
 	$(PYTHON) scripts/study_table.py build/studies/mismatch/spec/values.csv
+
+# FLOW
+.PHONY: flow
+flow:
+	flow/run.sh

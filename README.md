@@ -109,6 +109,32 @@ Notes on the figures:
 
 Rows still open are listed with their reason in `signoff/pending`.
 
+### Model, logic and flow
+
+The behavioural model (`porphase/model.py`) computes the transfer impedance from the closed-form
+harmonic-transfer solution of "Analysis of a Current-Driven Passive Frequency Mixer Taking into Account the
+Resonant Circuit of the Input Impedance" (Tran and Korotkov, section II, appendix and section III). Its tests
+compare it with an independent conversion-matrix solution of the paper's example. The `model` bench takes every
+parameter from block runs at the corner (gm at rf_in, the shunt at lx with the tank, the coupling and switch-node
+capacitance, the switch on-resistance, R_H and C_H of each arm, the combiner with the OTA at the shipped code) and
+compares the model's gain with its own 400 ns transient of the whole circuit. model_agreement and oob_iip3 are the
+only figures from the model, and oob_iip3 refers the transconductor's measured cubic term to the input; the
+transconductor's output-side nonlinearity is not in it.
+
+These figures come from `signoff sim signoff/porphase.toml model`, `logic` and `flow` on the working tree of this
+commit, before a full sign-off run; the table above is not yet regenerated from a CI run with them.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| model gain, dB | 23.45 | 25.08 | 24.66 | 21.09 |
+| transistor gain (model bench), dB | 23.54 | 25.47 | 24.96 | 21.11 |
+| gain_error_db | 0.09 | 0.38 | 0.30 | 0.02 |
+| oob_iip3_dbm (model, stretch) | 3.60 | 3.50 | 6.02 | 3.28 |
+
+The sequencer's self-checking testbench made 34811 checks with 0 failures, and the reset test found 0 unknown
+outputs. The OpenROAD flow routed the sequencer with 0 violations; the worst setup slack is 6.04 ns (slow) and the
+worst hold slack 0.144 ns (fast), both with a 5% derate early and late.
+
 In that run, the benches took these times, from the first to the last file of each run's folder. The machine
 was oversubscribed during the last 18 minutes, when a mismatch study was started beside it, so these are wall
 times of runs that shared cores and overstate their core time (a lone `reenable` run took 5.5 minutes a corner).
@@ -169,6 +195,7 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 - ngspice 45 with the d_cosim code model and Icarus Verilog 13 (`ivlng.so` and `ivlng.vpi` installed beside
   ngspice), Yosys with `read_slang`, Python 3.11 with NumPy and pytest.
 - Magic and Netgen (through `signoff`), and KLayout's Python module for the layout pictures.
+- OpenROAD-flow-scripts as installed in `$FLOW_HOME`, platform sky130hd, for the sequencer's flow (`flow/run.sh`).
 - The SKY130 kit under `$PDK_ROOT` (sky130A, with sky130_fd_sc_hd).
 
 ## Layout of the repository
