@@ -195,7 +195,7 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 - ngspice 45 with the d_cosim code model and Icarus Verilog 13 (`ivlng.so` and `ivlng.vpi` installed beside
   ngspice), Yosys with `read_slang`, Python 3.11 with NumPy and pytest.
 - Magic and Netgen (through `signoff`), and KLayout's Python module for the layout pictures.
-- OpenROAD-flow-scripts as installed in `$FLOW_HOME`, platform sky130hd, for the sequencer's flow (`flow/run.sh`).
+- OpenROAD-flow-scripts as installed in `$FLOW_HOME`, platform sky130hd, and OpenSTA (`sta`) for the sequencer's flow (`flow/run.sh`).
 - The SKY130 kit under `$PDK_ROOT` (sky130A, with sky130_fd_sc_hd).
 
 ## Layout of the repository
