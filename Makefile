@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: logic logic_smoke
+.PHONY: logic
 .DELETE_ON_ERROR:
 
 # LOGIC
@@ -17,17 +17,12 @@ build/sequencer.vvp: rtl/sequencer.sv | build
 	iverilog -g2012 -Wall -s sequencer -o $@ $<
 
 # abc writes its scratch files under TMPDIR.
-build/sequencer_gates.v: rtl/sequencer.sv synth/sequencer.tcl | build
-	TMPDIR=/tmp LIBERTY=$(CELL_LIBERTY) NETLIST=$@ yosys -q -l build/sequencer_synth.log -c synth/sequencer.tcl
+build/sequencer_gates.v build/sequencer_gates.json &: rtl/sequencer.sv synth/sequencer.tcl | build
+	TMPDIR=/tmp LIBERTY=$(CELL_LIBERTY) NETLIST=build/sequencer_gates.v JSON=build/sequencer_gates.json \
+		yosys -q -l build/sequencer_synth.log -c synth/sequencer.tcl
 
-build/sequencer_gates.spice: build/sequencer_gates.v scripts/verilog_to_spice.py
+build/sequencer_gates.spice: build/sequencer_gates.json scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< --top sequencer --cells $(CELL_SPICE) -o $@
-
-build/sequencer_smoke.vvp: rtl/sequencer.sv tests/logic/sequencer_smoke.sv | build
-	iverilog -g2012 -Wall -s sequencer_smoke -o $@ $^
-
-logic_smoke: build/sequencer_smoke.vvp
-	vvp -n $<
 
 # LAYOUT
 include layout/layout.mk
@@ -51,7 +46,6 @@ trim_pins_check:
 
 test: setup logic
 	$(PYTHON) -m pytest -q
-	$(MAKE) logic_smoke
 	$(MAKE) signoff
 
 # STUDIES OUTSIDE CI

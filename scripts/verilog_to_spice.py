@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Write a gate-level Verilog netlist of kit standard cells as a SPICE subcircuit."""
+"""Write a synthesised netlist of kit standard cells, from Yosys's write_json, as a SPICE subcircuit."""
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -10,183 +11,11 @@ from pathlib import Path
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 SUPPLY_NODES = ("vdd", "vss")
 
-# Kit output pin names; only these may be left open (a tie cell's unused side).
-OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "Z", "GCLK"}
-
 DEFAULT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-TOKEN = re.compile(
-    r"""
-    (?P<space>\s+)
-  | (?P<comment>//[^\n]*|/\*.*?\*/)
-  | (?P<escaped>\\\S+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<number>[0-9]+'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|'[01xXzZ]|[0-9]+)
-  | (?P<symbol>[()\[\]{};,.:=\#])
-    """,
-    re.VERBOSE | re.DOTALL,
-)
 
 
 class NetlistError(Exception):
     pass
-
-
-# TOKENS
-def tokenize(text):
-    tokens = []
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            line = text.count("\n", 0, position) + 1
-            raise NetlistError(f"line {line}: cannot read {text[position:position + 20]!r}")
-        position = match.end()
-        kind = match.lastgroup
-        if kind in ("space", "comment"):
-            continue
-        value = match.group()
-        if kind == "escaped":
-            kind, value = "name", value[1:]
-        tokens.append((kind, value))
-    return tokens
-
-
-class Parser:
-    def __init__(self, tokens):
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self):
-        if self.index >= len(self.tokens):
-            return (None, None)
-        return self.tokens[self.index]
-
-    def take(self, expected=None):
-        if self.index >= len(self.tokens):
-            raise NetlistError(f"unexpected end of netlist, expected {expected or 'more'}")
-        kind, value = self.tokens[self.index]
-        if expected is not None and value != expected:
-            raise NetlistError(f"expected {expected!r}, found {value!r}")
-        self.index += 1
-        return kind, value
-
-    def name(self):
-        kind, value = self.take()
-        if kind != "name":
-            raise NetlistError(f"expected a name, found {value!r}")
-        return value
-
-    def integer(self):
-        kind, value = self.take()
-        if kind != "number" or not value.isdigit():
-            raise NetlistError(f"expected an integer, found {value!r}")
-        return int(value)
-
-    def range(self):
-        if self.peek()[1] != "[":
-            return None
-        self.take("[")
-        high = self.integer()
-        self.take(":")
-        low = self.integer()
-        self.take("]")
-        return high, low
-
-    def net(self):
-        kind, value = self.peek()
-        if kind == "number":
-            raise NetlistError(f"constant {value} in a connection; map constants to tie cells")
-        if value == "{":
-            raise NetlistError("concatenation in a connection is not supported")
-        name = self.name()
-        if self.peek()[1] == "[":
-            self.take("[")
-            bit = self.integer()
-            if self.peek()[1] == ":":
-                raise NetlistError(f"part select of {name} is not supported")
-            self.take("]")
-            return (name, bit)
-        return (name, None)
-
-    def module(self):
-        self.take("module")
-        module = {"name": self.name(), "ports": [], "directions": {}, "widths": {},
-                  "instances": [], "assigns": []}
-        if self.peek()[1] == "(":
-            self.take("(")
-            while self.peek()[1] != ")":
-                module["ports"].append(self.name())
-                if self.peek()[1] == ",":
-                    self.take(",")
-            self.take(")")
-        self.take(";")
-
-        while True:
-            kind, value = self.peek()
-            if kind is None:
-                raise NetlistError(f"unexpected end of netlist in module {module['name']}")
-            if value == "endmodule":
-                self.take()
-                return module
-            if value in ("input", "output", "inout", "wire", "reg"):
-                self.declaration(module)
-            elif value == "assign":
-                self.take()
-                left = self.net()
-                self.take("=")
-                right = self.net()
-                self.take(";")
-                module["assigns"].append((left, right))
-            elif kind == "name":
-                module["instances"].append(self.instance())
-            else:
-                raise NetlistError(f"unexpected {value!r} in module {module['name']}")
-
-    def declaration(self, module):
-        _, keyword = self.take()
-        width = self.range()
-        while True:
-            name = self.name()
-            if keyword in ("input", "output", "inout"):
-                module["directions"][name] = keyword
-            if width is not None:
-                module["widths"][name] = width
-            _, value = self.take()
-            if value == ";":
-                return
-            if value != ",":
-                raise NetlistError(f"expected ',' or ';' in a declaration, found {value!r}")
-
-    def instance(self):
-        cell = self.name()
-        if self.peek()[1] == "#":
-            raise NetlistError(f"parameters on cell {cell} are not supported")
-        name = self.name()
-        pins = {}
-        self.take("(")
-        while self.peek()[1] != ")":
-            self.take(".")
-            pin = self.name()
-            self.take("(")
-            pins[pin] = None if self.peek()[1] == ")" else self.net()
-            self.take(")")
-            if self.peek()[1] == ",":
-                self.take(",")
-        self.take(")")
-        self.take(";")
-        return {"cell": cell, "name": name, "pins": pins}
-
-
-def parse_verilog(text):
-    parser = Parser(tokenize(text))
-    modules = {}
-    while parser.peek()[0] is not None:
-        module = parser.module()
-        modules[module["name"]] = module
-    if not modules:
-        raise NetlistError("no module in the netlist")
-    return modules
 
 
 # KIT CELLS
@@ -201,130 +30,183 @@ def read_cell_pins(text):
     return cells
 
 
-# NETS
+# YOSYS JSON
+def field(record, key, kind, where):
+    value = record.get(key) if isinstance(record, dict) else None
+    if not isinstance(value, kind):
+        raise NetlistError(f"{where} has no valid {key!r}")
+    return value
+
+
+def read_design(text, top):
+    try:
+        design = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"not a Yosys JSON netlist: {error}") from None
+    modules = field(design, "modules", dict, "the netlist")
+    for name, module in modules.items():
+        for key in ("ports", "cells", "netnames"):
+            field(module, key, dict, f"module {name}")
+
+    designs = [name for name, module in modules.items() if "blackbox" not in module.get("attributes", {})]
+    if top is None:
+        if len(designs) != 1:
+            raise NetlistError(f"{len(designs)} modules besides the cells in the netlist; name the top one")
+        top = designs[0]
+    if top not in designs:
+        raise NetlistError(f"module {top} is not in the netlist")
+    return modules, top
+
+
+def bit_of(value, where):
+    if isinstance(value, str):
+        raise NetlistError(f"constant {value} on {where}; map constants to tie cells")
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise NetlistError(f"{where} has a malformed bit {value!r}")
+    return value
+
+
+# NAMES
+# Yosys hidden names ($abc$...) take the numbers that write_verilog gives them: hidden wires, then hidden cells,
+# each in name order, after any public name of the form _N_, zero-padded to one width, so the SPICE netlist
+# keeps the names of the Verilog view.
+def hidden_names(module, module_name):
+    wires = sorted(name for name in module["netnames"] if name.startswith("$"))
+    cells = sorted(name for name in module["cells"] if name.startswith("$"))
+    public = [module_name, *module["netnames"], *module["cells"]]
+    public += [cell.get("type", "") for cell in module["cells"].values() if isinstance(cell, dict)]
+    offset = 0
+    for name in public:
+        match = re.fullmatch(r"_(\d*)_?", name)
+        if match and len(name) > 1:
+            offset = max(offset, int(match[1] or 0) + 1)
+    hidden = wires + cells
+    digits = len(str(max(offset + len(hidden) - 1, 0)))
+    return {name: f"_{offset + index:0{digits}d}_" for index, name in enumerate(hidden)}
+
+
 def clean(text):
     return re.sub(r"[^A-Za-z0-9_]", "_", text).rstrip("_").lower()
 
 
-def spice_name(name, bit):
-    # Yosys names such as _00_ would read as ground in some simulators, so they get a letter.
-    text = clean(name if bit is None else f"{name}_{bit}")
+def spice_name(text):
+    # _00_ and the like would read as ground in some simulators, so they get a letter.
+    text = clean(text)
     if not text[:1].isalpha():
         text = "n" + text
     return text
 
 
-class Nets:
-    """Union of nets joined by assign, with ports taking precedence over wires."""
-
-    def __init__(self, ports):
-        self.parent = {}
-        self.ports = set(ports)
-
-    def find(self, net):
-        self.parent.setdefault(net, net)
-        while self.parent[net] != net:
-            self.parent[net] = self.parent[self.parent[net]]
-            net = self.parent[net]
-        return net
-
-    def join(self, first, second):
-        first, second = self.find(first), self.find(second)
-        if first == second:
-            return
-        if first in self.ports and second in self.ports:
-            raise NetlistError(f"ports {first[0]} and {second[0]} are joined by an assign; "
-                               "insert a buffer cell")
-        if second in self.ports:
-            first, second = second, first
-        self.parent[second] = first
+def net_names(module, renamed):
+    """The name of each bit: a port's, else a public net's, else a hidden one's, the first in name order."""
+    candidates = {}
+    for name in sorted(module["netnames"]):
+        net = module["netnames"][name]
+        bits = field(net, "bits", list, f"net {name}")
+        offset = net.get("offset", 0)
+        hidden = name.startswith("$")
+        for index, value in enumerate(bits):
+            if isinstance(value, str):
+                continue
+            bit = bit_of(value, f"net {name}")
+            if len(bits) == 1:
+                label = renamed.get(name, name)
+            else:
+                position = offset + (len(bits) - 1 - index if net.get("upto") else index)
+                label = f"{renamed.get(name, name)}[{position}]"
+            candidates.setdefault(bit, []).append((hidden, label))
+    return {bit: min(labels)[1] for bit, labels in candidates.items()}
 
 
-def convert(verilog_text, cell_text, top=None, source="netlist"):
-    modules = parse_verilog(verilog_text)
-    if top is None:
-        if len(modules) != 1:
-            raise NetlistError("several modules in the netlist; name the top one")
-        top = next(iter(modules))
-    if top not in modules:
-        raise NetlistError(f"module {top} is not in the netlist")
+# CONVERSION
+def convert(json_text, cell_text, top=None, source="netlist"):
+    modules, top = read_design(json_text, top)
     module = modules[top]
     cells = read_cell_pins(cell_text)
+    renamed = hidden_names(module, top)
+    names = net_names(module, renamed)
+    nodes, owners = {}, {}
+
+    def claim(bit, text):
+        if owners.setdefault(text, bit) != bit:
+            raise NetlistError(f"two nets both become node {text}")
+        nodes[bit] = text
+        return text
 
     # ports
-    for port in module["ports"]:
-        if port not in module["directions"]:
-            raise NetlistError(f"port {port} has no direction")
-        if port in module["widths"]:
-            raise NetlistError(f"port {port} is a vector; split it before conversion")
+    port_nodes = []
+    for port, record in module["ports"].items():
+        bits = field(record, "bits", list, f"port {port}")
+        if len(bits) != 1:
+            raise NetlistError(f"port {port} is {len(bits)} bits wide; split it before conversion")
         if port.lower() in SUPPLY_NODES:
             raise NetlistError(f"port {port} clashes with a supply node")
-    port_nets = [(port, None) for port in module["ports"]]
-    nets = Nets(port_nets)
-    for left, right in module["assigns"]:
-        nets.join(left, right)
+        bit = bit_of(bits[0], f"port {port}")
+        if bit in nodes:
+            raise NetlistError(f"ports {nodes[bit]} and {port} share a net; insert a buffer cell")
+        port_nodes.append(claim(bit, spice_name(port)))
 
-    names = {}
-
-    def node(net):
-        net = nets.find(net)
-        name, bit = net
-        width = module["widths"].get(name)
-        if bit is not None and (width is None or not min(width) <= bit <= max(width)):
-            raise NetlistError(f"{name}[{bit}] is outside its declaration")
-        if bit is None and width is not None:
-            raise NetlistError(f"vector {name} connected whole to a one-bit pin")
-        text = spice_name(name, bit)
-        if text in SUPPLY_NODES and net not in port_nets:
-            raise NetlistError(f"net {name} clashes with a supply node")
-        owner = names.setdefault(text, net)
-        if owner != net:
-            raise NetlistError(f"nets {owner} and {net} both become node {text}")
-        return text
+    def node(bit):
+        if bit in nodes:
+            return nodes[bit]
+        if bit not in names:
+            raise NetlistError(f"bit {bit} has no net name")
+        text = spice_name(names[bit])
+        if text in SUPPLY_NODES:
+            raise NetlistError(f"net {names[bit]} clashes with a supply node")
+        return claim(bit, text)
 
     # instances
     lines = []
-    instance_names = set()
-    for instance in module["instances"]:
-        cell = instance["cell"]
-        if cell in modules:
-            raise NetlistError(f"instance {instance['name']} of module {cell}; flatten first")
+    labels = set()
+    for name in sorted(module["cells"], key=lambda cell: (not cell.startswith("$"), cell)):
+        instance = module["cells"][name]
+        cell = field(instance, "type", str, f"instance {name}")
+        connections = field(instance, "connections", dict, f"instance {name}")
+        label = "x" + clean(renamed.get(name, name))
+        if cell in modules and "blackbox" not in modules[cell].get("attributes", {}):
+            raise NetlistError(f"instance {label} of module {cell}; flatten first")
         if cell not in cells:
             raise NetlistError(f"cell {cell} is not in the cell library")
-        unknown = set(instance["pins"]) - set(cells[cell])
-        if unknown:
-            raise NetlistError(f"{instance['name']}: {cell} has no pin {sorted(unknown)[0]}")
-        label = "x" + clean(instance["name"])
-        if label in instance_names:
+        if cell not in modules:
+            raise NetlistError(f"cell {cell} has no pin directions in the netlist")
+        if label in labels:
             raise NetlistError(f"instances collide as {label}")
-        instance_names.add(label)
+        labels.add(label)
 
-        nodes = []
+        unknown = sorted(set(connections) - set(cells[cell]))
+        if unknown:
+            raise NetlistError(f"{label}: {cell} has no pin {unknown[0]}")
+        directions = modules[cell]["ports"]
+        pins = []
         for pin in cells[cell]:
             if pin in POWER_PINS:
-                if pin in instance["pins"]:
-                    raise NetlistError(f"{instance['name']}: power pin {pin} is connected in Verilog")
-                nodes.append(POWER_PINS[pin])
-            elif instance["pins"].get(pin) is not None:
-                nodes.append(node(instance["pins"][pin]))
-            elif pin in OUTPUT_PINS:
-                nodes.append(f"{label}_{pin.lower()}_open")
+                if pin in connections:
+                    raise NetlistError(f"{label}: power pin {pin} is connected in the netlist")
+                pins.append(POWER_PINS[pin])
+            elif pin in connections:
+                bits = connections[pin]
+                if not isinstance(bits, list) or len(bits) != 1:
+                    raise NetlistError(f"{label}: pin {pin} is not one bit")
+                pins.append(node(bit_of(bits[0], f"{label} pin {pin}")))
+            elif directions.get(pin, {}).get("direction") == "output":
+                pins.append(f"{label}_{pin.lower()}_open")
             else:
-                raise NetlistError(f"{instance['name']}: input {pin} of {cell} is not connected")
-        lines.append(f"{label} {' '.join(nodes)} {cell}")
+                raise NetlistError(f"{label}: input {pin} of {cell} is not connected")
+        lines.append(f"{label} {' '.join(pins)} {cell}")
 
     header = [
         f"* Generated by scripts/verilog_to_spice.py from {source}; do not edit.",
         f"* Kit standard cells, {len(lines)} instances, supplies on VPWR VPB and VGND VNB.",
         "",
-        f".subckt {top} {' '.join(SUPPLY_NODES)} {' '.join(node(port) for port in port_nets)}",
+        f".subckt {top} {' '.join(SUPPLY_NODES)} {' '.join(port_nodes)}",
     ]
     return "\n".join(header + lines + [f".ends {top}", ""])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog", type=Path)
+    parser.add_argument("netlist", type=Path, help="JSON from Yosys's write_json")
     parser.add_argument("-o", "--output", type=Path, required=True)
     parser.add_argument("--top")
     parser.add_argument("--cells", type=Path,
@@ -337,8 +219,7 @@ def main(argv=None):
             parser.error("PDK_ROOT is not set and --cells is not given")
         cells = Path(os.environ["PDK_ROOT"]) / DEFAULT_CELLS
     try:
-        text = convert(args.verilog.read_text(), cells.read_text(), args.top,
-                       source=args.verilog.name)
+        text = convert(args.netlist.read_text(), cells.read_text(), args.top, source=args.netlist.name)
     except (NetlistError, OSError) as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1

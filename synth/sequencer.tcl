@@ -2,6 +2,7 @@ yosys -import
 
 set liberty $::env(LIBERTY)
 set netlist $::env(NETLIST)
+set json $::env(JSON)
 
 # READ
 read_liberty -lib $liberty
@@ -26,3 +27,4 @@ stat -liberty $liberty
 
 # WRITE
 write_verilog -noattr -noexpr $netlist
+write_json $json

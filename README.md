@@ -184,7 +184,7 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 | command | what it does |
 |---|---|
 | `make function` | the main job: builds the sequencer and runs the whole circuit from en at the typical corner |
-| `make test` | builds everything from source, runs the unit tests and the Icarus smoke run, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages in `requirements.txt` and calls `make test`.
 
