@@ -10,6 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from porphase import bench, measure, model, trim  # noqa: E402
 
 PHASES = 4
+
+# SUPPLY AND BIAS
+# Shared by the decks below; the 20 uA reference comes from its own rail, as in the benches' fixture.
+SUPPLY = """vdd vdd 0 {vdd}
+vreference reference 0 {vdd}
+iref reference iref dc 20u
+ven bias_en 0 {vdd}"""
 IIP3_OFFSETS = (50e6, 100e6)
 POLYNOMIAL_LEVELS_MV = (20, 60, 120)     # tone amplitude at rf_in for the transconductor's polynomial
 POLYNOMIAL_PERIODS = 12                  # RF periods a level, the last 8 fitted
@@ -22,10 +29,7 @@ GAIN_STOP, GAIN_FIT = 400e-9, 100e-9     # the whole circuit settles within 0.01
 RF_DECK = """model: RF side at {state}
 .include {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-vreference reference 0 {{vdd}}
-iref reference iref dc 20u
-ven bias_en 0 {{vdd}}
+{supply}
 xbias vdd 0 iref bias_en ib_gm ib_ota vcm bias
 vrf rf_emf 0 dc 0 ac {rf_ac}
 rsource rf_emf rf_in {{r_source}}
@@ -72,10 +76,7 @@ ac lin 1 {f_if} {f_if}
 COMBINER_DECK = """model: combiner and OTA at f_IF
 .include {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-vreference reference 0 {{vdd}}
-iref reference iref dc 20u
-ven bias_en 0 {{vdd}}
+{supply}
 vtrim0 trim0 0 {{vdd*{bit0}}}
 vtrim1 trim1 0 {{vdd*{bit1}}}
 vtrim2 trim2 0 {{vdd*{bit2}}}
@@ -127,10 +128,7 @@ echo "r_on = $&r_on"
 POLYNOMIAL_DECK = """model: transconductor polynomial
 .include {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
-vreference reference 0 {{vdd}}
-iref reference iref dc 20u
-ven bias_en 0 {{vdd}}
+{supply}
 xbias vdd 0 iref bias_en ib_gm ib_ota vcm bias
 brf rf_in 0 v={tone}
 xgm vdd 0 rf_in lx ib_gm bias_en transconductor
@@ -186,7 +184,7 @@ def prints(names):
 def rf_side(corner, f_rf):
     """gm from rf_in, and the admittances of the lumped RF network at f_RF (tank included at lx)."""
     common = dict(header=corner.header, netlist=corner.netlist, f_rf=f_rf)
-    gm_run = bench.run(corner.folder, "rf_gm", RF_DECK.format(
+    gm_run = bench.run(corner.folder, "rf_gm", RF_DECK.format(supply=SUPPLY,
         state="gm, lx held", rf_ac=1, lx_ac=0, lx_link="vlink lx lx_drive 0", phase1=0, arms="", **common,
         prints=prints(["v(rf_in)", "i(vlink)"])))
     values = complex_values(gm_run, ["v(rf_in)", "i(vlink)"])
@@ -195,7 +193,7 @@ def rf_side(corner, f_rf):
     runs = {}
     for state, phase1, arms in (("off", 0, ""), ("on", "{vdd}", HELD_ARMS)):
         names = ["i(vlink)", "v(xswitch.sw)"] + (["i(va1)"] if arms else [])
-        log = bench.run(corner.folder, f"rf_{state}", RF_DECK.format(
+        log = bench.run(corner.folder, f"rf_{state}", RF_DECK.format(supply=SUPPLY,
             state=f"lx driven, switch 1 {state}", rf_ac=0, lx_ac=1, lx_link="vlink lx_drive lx 0", phase1=phase1,
             arms=arms, prints=prints(names), **common))
         runs[state] = complex_values(log, names)
@@ -239,7 +237,7 @@ def combiner(corner, code):
     arms = "\n".join(f"va{k} a{k} vcm dc 0 ac 1 {90 * (k - 1)}" for k in range(1, PHASES + 1))
     names = ["v(if_p)", "v(if_n)"] + [f"i(va{k})" for k in range(1, PHASES + 1)]
     bits = {f"bit{k}": (code >> k) & 1 for k in range(3)}
-    log = bench.run(corner.folder, "combiner", COMBINER_DECK.format(header=corner.header, netlist=corner.netlist,
+    log = bench.run(corner.folder, "combiner", COMBINER_DECK.format(supply=SUPPLY, header=corner.header, netlist=corner.netlist,
                                                                      f_if=f_if, arms=arms, prints=prints(names), **bits))
     values = complex_values(log, names)
     gain = values["v(if_p)"] - values["v(if_n)"]
@@ -259,7 +257,7 @@ def polynomial(corner, f_rf):
     levels = [level * 1e-3 for level in POLYNOMIAL_LEVELS_MV]
     envelope = "+".join(f"{level}*(u(time-{i * step})-u(time-{(i + 1) * step}))" for i, level in enumerate(levels))
     tone = f"({envelope})*sin(2*3.14159265358979*{f_rf}*time)"
-    bench.run(corner.folder, "polynomial", POLYNOMIAL_DECK.format(header=corner.header, netlist=corner.netlist,
+    bench.run(corner.folder, "polynomial", POLYNOMIAL_DECK.format(supply=SUPPLY, header=corner.header, netlist=corner.netlist,
                                                                    tone=tone, stop=len(levels) * step, start=0))
     wave = measure.read_table(corner.folder / "polynomial.txt", ["time", "v(rf_in)", "i(vlx)"])
     ratios = []
@@ -377,7 +375,7 @@ def pin_to_emf(corner, f_rf, tones):
     names = ["v(rf_in)"]
     ratios = []
     for frequency in (f_rf,) + tuple(tones):
-        log = bench.run(corner.folder, f"divider_{int(frequency / 1e6)}", RF_DECK.format(
+        log = bench.run(corner.folder, f"divider_{int(frequency / 1e6)}", RF_DECK.format(supply=SUPPLY,
             state=f"input divider at {frequency:g} Hz", rf_ac=1, lx_ac=0, lx_link="vlink lx lx_drive 0", phase1=0,
             arms="", header=corner.header, netlist=corner.netlist, f_rf=frequency, prints=prints(names)))
         ratios.append(abs(complex_values(log, names)["v(rf_in)"]))
