@@ -6,16 +6,15 @@ porphase compression bench: gain against input level in one transient
 .param t_en=2n
 
 * RF SOURCE
-* -40 dBm until 375 ns for the small-signal gain, then -28 to -5 dBm in steps of 175 ns, 3 dB apart below
-* -7 dBm. The amplitude steps at whole RF periods' worth of time; the sine itself runs on without a phase jump.
+* -40 dBm until 375 ns for the small-signal gain, then -28 to -10 dBm in 3 dB steps of 175 ns. The gain is 1 dB
+* down by -13 dBm at every corner, so the sweep ends one step past it. The amplitude steps at whole RF periods'
+* worth of time; the sine itself runs on without a phase jump.
 .param f_rf={f_lo/2+f_if}
 .param e40={sqrt(8*r_source*1e-3*pwr(10,-4))} e28={sqrt(8*r_source*1e-3*pwr(10,-2.8))} e25={sqrt(8*r_source*1e-3*pwr(10,-2.5))}
 .param e22={sqrt(8*r_source*1e-3*pwr(10,-2.2))} e19={sqrt(8*r_source*1e-3*pwr(10,-1.9))} e16={sqrt(8*r_source*1e-3*pwr(10,-1.6))}
-.param e13={sqrt(8*r_source*1e-3*pwr(10,-1.3))} e10={sqrt(8*r_source*1e-3*pwr(10,-1))} e7={sqrt(8*r_source*1e-3*pwr(10,-0.7))}
-.param e5={sqrt(8*r_source*1e-3*pwr(10,-0.5))}
+.param e13={sqrt(8*r_source*1e-3*pwr(10,-1.3))} e10={sqrt(8*r_source*1e-3*pwr(10,-1))}
 vamplitude amplitude 0 pwl(0 {e40} 375n {e40} 375.1n {e28} 550n {e28} 550.1n {e25} 725n {e25} 725.1n {e22}
-+ 900n {e22} 900.1n {e19} 1075n {e19} 1075.1n {e16} 1250n {e16} 1250.1n {e13} 1425n {e13} 1425.1n {e10} 1600n
-+ {e10} 1600.1n {e7} 1775n {e7} 1775.1n {e5})
++ 900n {e22} 900.1n {e19} 1075n {e19} 1075.1n {e16} 1250n {e16} 1250.1n {e13} 1425n {e13} 1425.1n {e10})
 brf rf_emf 0 v={v(amplitude)*sin(2*3.14159265358979*f_rf*time)}
 rsource rf_emf rf_in {r_source}
 
@@ -24,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(if_p) v(if_n) v(rf_in) v(trim_code)
-tran 5p 1950n 0 20p
+tran 5p 1600n 0 20p
 wrdata compression.txt v(if_p) v(if_n) v(rf_in) v(trim_code)
 .endc
 

@@ -1,4 +1,7 @@
 * SETTINGS
+* KLU took the function run at tt from 8.6 to 6.7 minutes, with the same figures to the last printed digit. It
+* cannot place a .nodeset on a node outside its matrix, so the AC and loop decks, which use them, keep Sparse.
+.options klu
 .param t_en=20n
 .param l_ext=10n r_ext={2*3.14159265*f_lo/2*l_ext/q_ext}
 

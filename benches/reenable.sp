@@ -5,6 +5,7 @@ porphase re-enable bench: phase order after every enable, sequencer and LO gener
 .include ../cells/switch_bank.spice
 
 * SETTINGS
+.options klu
 * clk_seq runs 1/24 of an LO period slow each cycle, so that successive enables release the divider at
 * ten different LO phases. At exactly 50 MHz every clk_seq edge would fall on the same LO phase.
 .param t_lo = {1/f_lo}

@@ -172,7 +172,9 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
    * - 17
      - The compression sweep ended at -17 dBm before the gain had fallen 1 dB at tt and ff_hot.
      - minor
-     - The sweep runs from -28 to -5 dBm in steps of 175 ns, 3 dB apart up to -7 dBm.
+     - The sweep runs from -28 to -10 dBm in 3 dB steps of 175 ns. A run to -5 dBm (sign-off run of commit
+       b532891) put the 1 dB point between -16 and -13 dBm at every corner, so the steps above -10 dBm were
+       dropped to shorten the run; ``p1db_reached`` is printed at every corner.
      - ``compression`` (``input_p1db``)
    * - 18
      - The output common mode rang at wake-up near 22 MHz. The OTA's first-stage common-mode loop and its load

@@ -204,18 +204,20 @@ SETTLE = 200e-9
 FIT_PERIODS = 2
 
 
-def two_tone_gains(path, f_lo, f_if, emf=None):
-    """Wanted and image conversion gains (dB) of a run whose tone moves to the image at IMAGE_START.
+def two_tone_gains(path, f_lo, f_if, emf=None, image_start=IMAGE_START):
+    """Wanted and image conversion gains (dB) of a run whose tone moves to the image at image_start.
 
     Each gain is the IF over the RF pin, or over the source EMF amplitude where emf is given, fitted over the last
     FIT_PERIODS IF periods before the change and before the end.
     """
     wave = read_table(path, ["time", "v(if_p)", "v(if_n)", "v(rf_in)"])
     time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
-    if time[-1] < IMAGE_START + SETTLE + FIT_PERIODS / f_if - 1e-12:
+    if time[-1] < image_start + SETTLE + FIT_PERIODS / f_if - 1e-12:
         raise MeasureError("the run ends before the image tone has settled and been fitted")
+    if image_start - FIT_PERIODS / f_if < time[0]:
+        raise MeasureError("the wanted tone's fit window starts before the run")
     gains = []
-    for end, f_rf in ((IMAGE_START, f_lo / 2 + f_if), (time[-1], f_lo / 2 - f_if)):
+    for end, f_rf in ((image_start, f_lo / 2 + f_if), (time[-1], f_lo / 2 - f_if)):
         start = end - FIT_PERIODS / f_if
         if emf is None:
             gains.append(window_gain_db(time, output, wave["v(rf_in)"], f_if, f_rf, start, end))

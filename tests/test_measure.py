@@ -204,6 +204,22 @@ def test_two_tone_gains_known_answer(tmp_path):
     assert unwanted == pytest.approx(20 * math.log10(0.001 / 0.02), abs=0.05)
 
 
+def test_two_tone_gains_moved_image_start(tmp_path):
+    f_if, start, f_lo = 5e6, 700e-9, 1.8e9
+    time = uneven_time(1.3e-6, points=260000)
+    image = time >= start
+    rf = np.where(image, 0.01 * np.sin(2 * math.pi * (f_lo / 2 - f_if) * time), 0.01 * np.sin(2 * math.pi * (f_lo / 2 + f_if) * time))
+    output = np.where(image, 0.002, 0.1) * np.sin(2 * math.pi * f_if * time)
+    write_table(tmp_path / "run.txt", time, {"v(if_p)": 0.55 + output / 2, "v(if_n)": 0.55 - output / 2, "v(rf_in)": rf})
+    wanted, unwanted = measure.two_tone_gains(tmp_path / "run.txt", f_lo, f_if, image_start=start)
+    assert wanted == pytest.approx(20.0, abs=0.05)
+    assert unwanted == pytest.approx(20 * math.log10(0.2), abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_gains(tmp_path / "run.txt", f_lo, f_if, image_start=1.0e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_gains(tmp_path / "run.txt", f_lo, f_if, image_start=300e-9)
+
+
 def test_read_table_fails_on_bad_files(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "absent.txt", ["time"])

@@ -7,7 +7,7 @@ from porphase import measure, trim  # noqa: E402
 
 REFERENCE_END = 375e-9
 STEP = 175e-9
-LEVELS = [-28, -25, -22, -19, -16, -13, -10, -7, -5]
+LEVELS = [-28, -25, -22, -19, -16, -13, -10]
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 f_if = float(os.environ["SIGNOFF_F_IF"])
