@@ -63,3 +63,16 @@ mismatch: logic layout
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# DATASHEET
+# The IF sweep runs once outside CI. The plots are drawn from it and from the sign-off run that the datasheet
+# names, whose folder is given as RUN.
+.PHONY: datasheet-runs datasheet-plots
+RUN ?= build/signoff/porphase
+# Each IF must put a whole number of RF periods in the fit window (1800 / f_IF in MHz a whole number), which
+# 11 MHz does not, so 11.25 MHz stands beside 9 MHz.
+datasheet-runs: logic layout
+	signoff sim studies/datasheet.toml if_response --at f_if=5e6,7.5e6,9e6,1e7,1.125e7,1.25e7,1.5e7 --out build/studies/datasheet
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc build/studies/datasheet
