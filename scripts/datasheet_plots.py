@@ -1,9 +1,11 @@
 """The datasheet's plots, drawn from a sign-off run of signoff/porphase.toml and the IF sweep of studies/datasheet.toml.
 
-usage: python3 scripts/datasheet_plots.py SIGNOFF_RUN OUT_FOLDER IF_SWEEP_RUN [IF_SWEEP_RUN ...]
+usage: python3 scripts/datasheet_plots.py SIGNOFF_RUN OUT_FOLDER IF_SWEEP_RUN [IF_SWEEP_RUN ...] [--failed FOLDER ...]
 
 SIGNOFF_RUN and each IF_SWEEP_RUN are --out folders of those runs (each holds spec/BENCH/RUN/ with the logs).
-Points of several sweep runs are drawn together.
+Points of several sweep runs are drawn together. A sweep run that failed must be named after --failed (its
+run's folder, SWEEP/spec/if_response/RUN); it is left out of the plot and listed on the output. Any other run
+without its figures stops the script.
 """
 
 import re
@@ -36,6 +38,8 @@ def figures(log):
         if not NUMBER.match(match[2]):
             raise RunError(f"{path}: {match[1]} is not a finite number ({match[2]})")
         found[match[1]] = float(match[2])
+    if not found:
+        raise RunError(f"{path} holds no figures")
     return found
 
 
@@ -54,13 +58,17 @@ def run_figures(folder):
     raise RunError(f"no command.log or post.log in {folder}")
 
 
-def corner_logs(run, bench):
-    """{corner folder name: figures} for every corner folder of one bench."""
+def corner_logs(run, bench, failed=()):
+    """{corner folder name: figures} for every corner folder of one bench, less the runs named as failed."""
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise RunError(f"the run at {run} has no {bench} bench")
     runs = sorted((each for each in folder.iterdir() if each.is_dir()), key=lambda each: (CORNERS.index(corner_of(each.name)), each.name))
-    found = {each.name: run_figures(each) for each in runs}
+    failed = {Path(each).resolve() for each in failed}
+    for each in runs:
+        if each.resolve() in failed:
+            print(f"left out, named as failed: {each}")
+    found = {each.name: run_figures(each) for each in runs if each.resolve() not in failed}
     if not found:
         raise RunError(f"the {bench} bench of {run} holds no runs")
     return found
@@ -75,10 +83,10 @@ def corner_of(folder_name):
 
 # PLOTS
 
-def plot_if_response(sweeps, out, plt):
+def plot_if_response(sweeps, failed, out, plt):
     by_corner = {}
     for sweep in sweeps:
-        for name, found in corner_logs(sweep, "if_response").items():
+        for name, found in corner_logs(sweep, "if_response", failed).items():
             where = f"{sweep}/if_response/{name}"
             by_corner.setdefault(corner_of(name), []).append(
                 (need(found, "f_if_mhz", where), need(found, "wanted_gain_db", where), need(found, "irr_db", where)))
@@ -206,16 +214,23 @@ def save(figure, path, plt):
 
 
 def main():
-    if len(sys.argv) < 4:
+    arguments = sys.argv[1:]
+    failed = set()
+    if "--failed" in arguments:
+        failed = set(arguments[arguments.index("--failed") + 1:])
+        arguments = arguments[:arguments.index("--failed")]
+        if not failed:
+            raise SystemExit(__doc__)
+    if len(arguments) < 3:
         raise SystemExit(__doc__)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    run, out, sweeps = Path(sys.argv[1]), Path(sys.argv[2]), [Path(each) for each in sys.argv[3:]]
+    run, out, sweeps = Path(arguments[0]), Path(arguments[1]), [Path(each) for each in arguments[2:]]
     out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_if_response(sweeps, out, plt)
+        plot_if_response(sweeps, failed, out, plt)
         plot_trim(run, out, plt)
         plot_compression(run, out, plt)
         plot_noise(run, out, plt)

@@ -40,3 +40,14 @@ def test_corner_logs_keep_corner_order(tmp_path):
     assert list(plots.corner_logs(tmp_path, "model")) == ["tt", "ss_cold", "ff_hot"]
     with pytest.raises(plots.RunError):
         plots.corner_logs(tmp_path, "noise")
+
+
+def test_failed_runs_only_when_named(tmp_path):
+    for name, text in (("tt_f_if_5000000.0", "wanted_gain_db = 20\n"), ("tt_f_if_11000000.0", "if_response: the fit window\n")):
+        (tmp_path / "spec/if_response" / name).mkdir(parents=True)
+        (tmp_path / "spec/if_response" / name / "command.log").write_text(text)
+    with pytest.raises(plots.RunError):
+        plots.corner_logs(tmp_path, "if_response")
+    assert list(plots.corner_logs(tmp_path, "if_response", {tmp_path / "spec/if_response/tt_f_if_11000000.0"})) == ["tt_f_if_5000000.0"]
+    with pytest.raises(plots.RunError):
+        plots.corner_logs(tmp_path, "if_response", {tmp_path / "other/spec/if_response/tt_f_if_11000000.0"})

@@ -1,0 +1,248 @@
+# porphase datasheet
+
+porphase is a 900 MHz current-driven passive mixer front end for the receive path of a sub-GHz radio in SKY130,
+delivered as a hard macro. An inverter transconductor drives RF current through an off-chip LC tank into a
+four-phase passive mixer with 25% LO phases. An RC polyphase stage and a fully differential OTA combine the four
+mixer arms so that the upper sideband (LO + IF) reaches the differential IF output and the image at LO - IF
+cancels. A 3-bit trim of the polyphase resistors holds the image rejection above 30 dB at a 10 MHz IF from -40 to
+125 C on a 1.62 to 1.98 V supply. A wake-up sequencer clocked at 50 MHz brings the macro out of power-down in a
+fixed order and raises READY once the IF output has settled.
+
+## Block diagram
+
+```
+rf_in --[transconductor]--Cc--+-- lx --(10 nH, Q 10, off chip)-- vss
+                              |
+                        [switch_bank]  Cx, 4 x nfet_01v8, arms R_H to vcm, C_H to vss
+                          a1 a2 a3 a4
+                           |  |  |  |
+                        [combiner]  RC polyphase, R1 trim, R_S, R_F <-- sel0..7 --[trim_decoder]<-- trim0..2
+                              |
+                            [ota] ------------------------------> if_p, if_n
+lo_p, lo_n --[lo_generator]--> ph1..ph4 (25%, 900 MHz)
+clk_seq, en --[sequencer]--> bias_en lo_en div_rst sw_en ready
+iref --[bias]--> ib_gm, ib_ota, vcm
+```
+
+The LO generator divides the 1.8 GHz LO by two in a Johnson loop of two TSPC flip-flops, one clocked on each LO
+edge, and NOR gating makes four 25% phases. Every baseband node (arms, polyphase nodes, OTA inputs and output
+common mode) sits at vcm, about 0.55 V, so no DC current flows in any signal resistor. The tank node lx is held
+at 0 V by the external inductor and is coupled to the transconductor and to the switches through MIM capacitors.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| rf_in | input | RF input from a 50 ohm source, AC-coupled inside the macro |
+| lx | analog | tank node; the external inductor (10 nH, Q 10) connects from lx to vss |
+| lo_p, lo_n | input | differential 1.8 GHz LO, rail to rail |
+| clk_seq | input | 50 MHz sequencer clock, CMOS levels |
+| iref | input | 20 uA reference current into the pin |
+| en | input | enable, active high; power-down when low |
+| trim0, trim1, trim2 | input | image-rejection trim code, trim2 the most significant bit |
+| if_p, if_n | output | differential IF, common mode about 0.55 V, for a load of up to 1 pF per pin |
+| ready | output | high once the IF output has settled after en |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| LO frequency at lo_p, lo_n (twice the RF carrier) | | 1.8 | | GHz |
+| RF frequency (wanted, upper sideband) | | 910 | | MHz |
+| IF frequency | | 10 | | MHz |
+| sequencer clock | | 50 | | MHz |
+| reference current iref | | 20 | | uA |
+| RF source impedance | | 50 | | ohm |
+| IF load capacitance per pin | | | 1 | pF |
+| external inductor at lx | | 10 nH, Q 10 | | |
+
+Every figure below was simulated with these conditions. The LO and clk_seq were driven from 50 ohm with 30 ps and
+100 ps edges. The plots are drawn by `scripts/datasheet_plots.py` from the sign-off run that made the results
+table, except the IF sweep, whose run is named beside it.
+
+## Power-down and wake-up
+
+With en low the sequencer holds bias_en, lo_en and sw_en low and div_rst high. Every bias gate is pulled to its
+rail, the LO phases are held low, so every switch is off, and iref is taken to vss inside the macro. The LO and
+clk_seq may keep running.
+
+en is synchronised to clk_seq by two flip-flops. The sequence then runs in clk_seq cycles:
+
+| clk_seq edge after en is synchronised | event |
+|---|---|
+| 1 | bias_en and lo_en rise: bias, vcm buffer and LO receivers start |
+| 6 | div_rst falls: the divider starts with ph1 first |
+| 7 | sw_en rises: the four phases reach the switches |
+| 14 | ready rises |
+
+At 50 MHz ready rises 300 to 320 ns after en. en low clears every output at once, and the next enable runs the
+same sequence with the same phase order, so the wanted sideband never flips. en must be low while vdd ramps up.
+
+![Wake-up at tt](wakeup.png)
+
+## Trim
+
+The trim pins scale every R1 of the polyphase stage together. The codes give R1 of 0.759, 0.832, 0.912, 1.000,
+1.076, 1.157, 1.245 and 1.339 of nominal, for R1 C1 from 0.72 to 1.38 of nominal with a worst residual of 4.6%,
+which alone limits the image rejection to about 32.6 dB. The code is chosen per part by applying the image tone
+and taking the code of highest image rejection. In simulation the `irr` bench does the same by an AC search of
+the combiner with the OTA in its loop, fed from the switch bank's own arms, and the shipped code of each corner is
+the one it finds:
+
+| corner | process | vdd | temperature | R and C | code |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | 3 |
+| ss_cold | ss | 1.62 V | -40 C | high | 1 |
+| ss_hot | ss | 1.62 V | 125 C | high | 0 |
+| ff_hot | ff | 1.98 V | 125 C | low | 6 |
+
+![Image rejection against trim code](trim.png)
+
+## Performance
+
+Every row of the specification at every corner, from the sign-off run named in the table. The switch bank and
+the combiner are simulated from their extracted layouts and every other block as transistors. Conversion gain is
+from the RF pin to the differential IF output at 10 MHz, with the corner's shipped trim code on the trim pins.
+
+<!-- RESULTS: generated by scripts/results_table.py -->
+
+Figures from `.ci/run` (`signoff run signoff/porphase.toml`) in a fresh clone of commit 12a4e6b on 2026-12-24, which ended SIGNOFF PASS. The last column says which netlists were simulated. The logic and flow rows have no corner and stand in the first column.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_typical | >= 15 | dB | 23.54 |  |  |  | switch bank and combiner extracted, other blocks schematic |
+| conversion_gain | >= 15 | dB | 23.54 | 25.45 | 24.96 | 21.11 | switch bank and combiner extracted, other blocks schematic |
+| image_rejection | >= 30 | dB | 56.11 | 35.09 | 35.31 | 50.98 | switch bank and combiner extracted, other blocks schematic |
+| image_rejection_untrimmed (stretch) | reported | dB | 56.11 | 20.16 | 17.48 | 19.73 | switch bank and combiner extracted, other blocks schematic |
+| input_p1db | >= -25 | dBm | -16.61 | -21.2 | -20.07 | -14.41 | switch bank and combiner extracted, other blocks schematic |
+| noise_figure | <= 10 | dB | 7.079 |  | 8.296 | 9.177 | switch bank and combiner extracted, other blocks schematic |
+| supply_power | <= 24 | mW | 17.19 |  |  |  | switch bank and combiner extracted, other blocks schematic |
+| powerdown_current | <= 50 | uA |  |  |  | 10.28 | switch bank and combiner extracted, other blocks schematic |
+| wakeup_time | <= 400 | ns | 205 | 220 | 225 | 205 | switch bank and combiner extracted, other blocks schematic |
+| loop_stability | >= 45 | deg | 65.52 | 61.67 | 67.57 | 62.37 | switch bank and combiner extracted, other blocks schematic |
+| bias_startup | <= 200 | ns | 49.09 | 44.63 | 61.7 | 51.5 | switch bank and combiner extracted, other blocks schematic |
+| model_agreement | <= 1 | dB | 0.0885 | 0.3808 | 0.3043 | 0.0243 | model against the transistors (switch bank and combiner extracted, other blocks schematic) |
+| image_rejection_mismatch (stretch) | >= 35 | dB | 42.41, 48.6, 49.07, 42.17, 48.88, 50.81, 43.12, 39.07 |  |  |  | switch bank and combiner extracted, other blocks schematic |
+| oob_iip3 (stretch) | >= -5 | dBm | 3.601 | 3.495 | 6.021 | 3.278 | model, with the transconductor's polynomial from its schematic |
+| logic_failures | <= 0 |  | 0 |  |  |  | RTL in Icarus |
+| logic_checks | >= 10 |  | 34811 |  |  |  | RTL in Icarus |
+| logic_reset | <= 0 |  | 0 |  |  |  | RTL in Icarus |
+| flow_setup_slack | >= 0 | ns | 6.043 |  |  |  | sequencer routed by OpenROAD |
+| flow_hold_slack | >= 0 | ns | 0.1439 |  |  |  | sequencer routed by OpenROAD |
+| flow_derate | >= 5 | % | 5 |  |  |  | sequencer routed by OpenROAD |
+| flow_violations | <= 0 |  | 0 |  |  |  | sequencer routed by OpenROAD |
+| ready_after_settling | >= 0 | ns | 100.6 | 85.64 | 80.62 | 100.5 | switch bank and combiner extracted, other blocks schematic |
+| transconductor_gm | >= 40 | mS | 54.39 | 54.74 | 47.25 | 52.69 | bias and transconductor schematic |
+| transconductor_current | >= 3.04 <= 5.07 | mA | 4.056 | 3.268 | 4.183 | 4.91 | bias and transconductor schematic |
+| startup_from_zero_current | >= 1 |  | 1 | 1 | 1 | 1 | switch bank and combiner extracted, other blocks schematic |
+| trim_code_shipped | >= 1 |  | 1 | 1 | 1 | 1 | switch bank and combiner extracted, other blocks schematic |
+| reenable_phase_order | <= 0 |  | 0 | 0 | 0 | 0 | switch bank extracted, LO generator schematic, sequencer RTL |
+
+<!-- END RESULTS -->
+
+- The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices
+  are silent in transient. The RF part is taken with switch 1 held on at its on-resistance and the baseband with
+  every switch off. Both sideband gains come from a transient of the whole circuit at the shipped code, and the
+  double-sideband factor is F = N_out / (k T0 B (G_usb + G_lsb)) with the source resistor at 290 K. The
+  specification holds it at tt and the hot corners only, so ss_cold was not simulated.
+- The power-down current is the current into vdd with the LO and clk_seq running. The 20 uA of iref, which the
+  macro takes to vss in power-down, comes from the reference's own supply and is not included.
+- Wake-up is timed from en to the centre of the first one-period sine fit of the IF that lies within 1 dB of the
+  final amplitude, with every later fit.
+
+The image rejection is trimmed at 10 MHz. The IF sweep below keeps the shipped code of each corner and moves the
+wanted tone and its image together (IF sweep, run below the plot). The OTA's virtual ground sums the current of each polyphase
+node through R1 and through C1, so the wanted sequence's current goes as 1 + w R1 C1 and the image's as
+1 - w R1 C1. The rejection, ((1 + w R1 C1) / (1 - w R1 C1))^2, therefore peaks where the trimmed R1 C1 puts the
+null and stays above 30 dB only within about 6% of it, and the conversion gain rises with the IF, by 4.7 to 4.8 dB
+from 5 to 15 MHz in the sweep. At ss_cold and ss_hot the trimmed null lies a little below 10 MHz, so 9 MHz also
+meets 30 dB there.
+
+![Conversion gain and image rejection against IF](if_response.png)
+
+The IF sweep was run on 2026-12-24 with the circuit and benches of commit 12a4e6b as `signoff sim
+studies/datasheet.toml if_response --at f_if=5e6,7.5e6,9e6,1e7,1.1e7,1.25e7,1.5e7` (bench
+`benches/if_response.py`). Its 11 MHz points stopped at the measurement's check that the fit window holds a
+whole number of RF periods, so 11.25 MHz was run on its own (`--at f_if=1.125e7`). At ss_cold the 5 and 12.5 MHz
+points stopped with "timestep too small" under the KLU solver and were run again with Sparse, the fixture of
+commit b532891. The plots were drawn with `scripts/datasheet_plots.py`, those three runs given as sweeps and the
+six stopped points named after `--failed`.
+
+![Compression](compression.png)
+
+![Noise contributions](noise.png)
+
+## Model
+
+The behavioural model (`porphase/model.py`) computes the transfer impedance from the closed-form
+harmonic-transfer solution of a current-driven N-path mixer with an RLC input network ("Analysis of a
+Current-Driven Passive Frequency Mixer Taking into Account the Resonant Circuit of the Input Impedance", Tran and
+Korotkov, sections II and III and the appendix). The `model` bench takes every parameter from block runs at the
+corner (the transconductor's gm, the shunt at lx with the off-chip tank, the coupling and switch-node
+capacitance, the switch on-resistance, R_H and C_H of each arm, the combiner with the OTA at the shipped code) and
+compares the model's gain with its own 400 ns transient of the whole circuit. Only model_agreement and oob_iip3
+come from the model.
+
+The figures below come from the `model` runs of the sign-off run that made the results table.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| transconductor gm, mS | 54.4 | 54.7 | 47.3 | 52.7 |
+| switch on-resistance, ohm | 10.8 | 19.4 | 22.9 | 11.5 |
+| arm R_H, ohm | 999 | 1101 | 1198 | 905 |
+| arm C_H, pF | 5.47 | 6.08 | 6.09 | 4.88 |
+| combiner and OTA gain, dB | 14.43 | 15.86 | 16.39 | 12.75 |
+| model gain, dB | 23.45 | 25.08 | 24.66 | 21.09 |
+| transistor gain (model bench), dB | 23.54 | 25.47 | 24.96 | 21.11 |
+| gain_error_db | 0.09 | 0.38 | 0.30 | 0.02 |
+| oob_iip3_dbm (model, stretch) | 3.60 | 3.50 | 6.02 | 3.28 |
+
+![Model against transistors](model.png)
+
+## Layout
+
+The switch bank and the combiner are drawn in Magic from the kit's device generators and are simulated from
+their extracted netlists (capacitance only) in every bench. C_H and C1 are common-centroid MIM arrays and the R_H
+and R1 strings are interdigitated with dummies at their ends.
+
+Both pass DRC in Magic and KLayout and match their schematics in LVS in the same sign-off run, where each has
+a configuration of its own (`signoff/switch_bank.toml` and `signoff/combiner.toml`, both SIGNOFF PASS).
+
+| block | area |
+|---|---|
+| switch_bank | 27,969 um2 |
+| combiner | 34,331 um2 |
+
+![Switch bank](switch_bank.png)
+
+![Combiner](combiner.png)
+
+## Limitations
+
+Every row of the specification is met at every corner in the sign-off run of the results table, and none is
+pending. The following limits of what was simulated remain.
+
+- The noise figure is an estimate from `.noise` with the switches frozen, not a periodic noise analysis. Noise
+  folded from LO harmonics other than the fundamental is not in it.
+- The image rejection meets 30 dB only within about 6% of the IF at which the part was trimmed. In the IF sweep
+  the next points, 9 and 11.25 MHz, give 23 to 31 dB. Another IF needs its own trim code, and the trim range
+  was sized for a 10 MHz IF only.
+- ss_hot ships at code 0, the end of the trim range, with a residual of about 2.4% in R1 C1. Its image
+  rejection is 35.3 dB without mismatch; over 8 mismatch samples, each trimmed, the worst was 33.0 dB (the
+  mismatch study, recorded in `doc/mismatch.md`).
+- Mismatch in CI covers image rejection at tt only, over 8 fixed-seed samples at the typical code (39.1 dB worst
+  against the 35 dB stretch row). The LO generator's quadrature error and duty were not run over mismatch.
+- The input compression point at ss_cold is -21.2 dBm. It meets the -25 dBm row, but not the -22 dBm that the
+  design aimed at.
+- Out-of-band IIP3 (tones at 50 and 100 MHz offset) comes from the model only, with the transconductor's cubic
+  term from a block run referred to the input. The nonlinearity of the transconductor's output and of the
+  switches is not in it.
+- The tank's loaded Q is near 1, so the macro gives no RF selectivity of its own.
+- Only the switch bank and the combiner are drawn. The transconductor, LO generator, OTA, bias and trim decoder
+  are simulated as schematics with estimated wire loads and junction areas, and the sequencer as RTL (and as kit
+  cells from synthesis in the power-down run). There is no LEF or abstract of the whole macro yet.
+- iref must be 20 uA at every corner, and en must be low while vdd ramps up.
