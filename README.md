@@ -143,7 +143,7 @@ worst hold slack 0.144 ns (fast), both with a 5% derate early and late.
 ### Run time
 
 In the sign-off run of the results table, the benches took these times, from the first to the last file of each
-run's folder (`scripts/bench_minutes.py`). The machine ran nothing else.
+run's folder (`scripts/bench_minutes.py`). No other simulation ran beside it.
 
 | bench | runs | longest run, minutes | minutes, summed over runs |
 |---|---|---|---|

@@ -155,11 +155,11 @@ Figures from `.ci/run` (`signoff run signoff/porphase.toml`) in a fresh clone of
   final amplitude, with every later fit.
 
 The image rejection is trimmed at 10 MHz. The IF sweep below keeps the shipped code of each corner and moves the
-wanted tone and its image together (IF sweep, run below the plot). The OTA's virtual ground sums the current of each polyphase
-node through R1 and through C1, so the wanted sequence's current goes as 1 + w R1 C1 and the image's as
-1 - w R1 C1. The rejection, ((1 + w R1 C1) / (1 - w R1 C1))^2, therefore peaks where the trimmed R1 C1 puts the
-null and stays above 30 dB only within about 6% of it, and the conversion gain rises with the IF, by 4.7 to 4.8 dB
-from 5 to 15 MHz in the sweep. At ss_cold and ss_hot the trimmed null lies a little below 10 MHz, so 9 MHz also
+wanted tone and its image together; its run is named below the plot. Each polyphase node takes its own arm
+through R1 and the preceding arm through C1, so the two add as 1 + w R1 C1 for the wanted sequence and subtract
+as 1 - w R1 C1 for the image. The rejection, ((1 + w R1 C1) / (1 - w R1 C1))^2, therefore peaks where the
+trimmed R1 C1 puts the null and stays above 30 dB only within about 6% of it, and the conversion gain rises with
+the IF, by 4.7 to 4.8 dB from 5 to 15 MHz in the sweep. At ss_cold and ss_hot the trimmed null lies a little below 10 MHz, so 9 MHz also
 meets 30 dB there.
 
 ![Conversion gain and image rejection against IF](if_response.png)
