@@ -165,7 +165,8 @@ The spec check took 31.2 minutes of wall time, the three planted faults 0.4 minu
 minutes on 8 cores. In that run the tool started the runs in the order of their rows, so the four `reenable` runs,
 whose row comes last, started after the mismatch samples and set the end of the run. The whole-circuit transients and the
 re-enable run use ngspice's KLU solver, which took the function run from 8.6 to 6.7 minutes with the same
-figures.
+figures. A second `.ci/run` in a fresh clone of commit fd1bcee, which changes no circuit or bench, gave the same
+values.csv and took 36.1 minutes (spec check 34.5), so the run time moves by about 10% from run to run.
 
 ## Layout
 
