@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from porphase import measure  # noqa: E402
+from porphase import measure, trim  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ss_hot": "#d62728", "ff_hot": "#ff7f0e"}
@@ -109,7 +109,7 @@ def plot_trim(run, out, plt):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for name, found in corner_logs(run, "irr").items():
         corner = corner_of(name)
-        codes = list(range(8))
+        codes = list(trim.CODES)
         rejection = [need(found, f"search_irr_code{code}_db", f"irr/{name}") for code in codes]
         shipped = int(need(found, "shipped_code", f"irr/{name}"))
         axis.plot(codes, rejection, "o-", color=COLOURS[corner], label=corner)
@@ -125,10 +125,9 @@ def plot_compression(run, out, plt):
     for name, found in corner_logs(run, "compression").items():
         corner = corner_of(name)
         reference = need(found, "small_signal_gain_db", f"compression/{name}")
-        levels = sorted(int(key[8:-6]) for key in found if re.fullmatch(r"gain_at_\d+dbm_db", key))
+        levels = sorted((int(key[8:-6]) for key in found if re.fullmatch(r"gain_at_\d+dbm_db", key)), reverse=True)
         if not levels:
             raise RunError(f"compression/{name} printed no gain steps")
-        levels = sorted(levels, reverse=True)
         axis.plot([-level for level in levels], [found[f"gain_at_{level}dbm_db"] - reference for level in levels], "o-",
                   color=COLOURS[corner], label=f"{corner}, P1dB {need(found, 'p1db_dbm', name):.1f} dBm")
     axis.axhline(-1, color="grey", linestyle="--", linewidth=0.8)

@@ -53,10 +53,6 @@ def read_values(path):
     return table
 
 
-def measured_values(measured):
-    return [value for value, _ in measured.values()]
-
-
 def number(text):
     value = float(text)
     return str(int(value)) if value.is_integer() and abs(value) < 1e7 else f"{value:.4g}"
@@ -70,9 +66,10 @@ def render(values, run):
         measured = values.get(name, {})
         cells = []
         for corner in CORNERS:
-            hits = [value for where, (value, _) in measured.items() if where == corner or where.startswith(corner + " ")]
             if bench in NO_CORNER:
-                hits = [value for value in measured_values(measured)] if corner == CORNERS[0] else []
+                hits = [value for value, _ in measured.values()] if corner == CORNERS[0] else []
+            else:
+                hits = [value for where, (value, _) in measured.items() if where == corner or where.startswith(corner + " ")]
             cells.append(", ".join(number(value) for value in hits) if hits else "")
         source = MODEL_ROWS.get(name) or SOURCES.get(bench, DRAWN)
         kinds = [source] if measured else ["not measured"]
