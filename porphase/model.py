@@ -268,3 +268,103 @@ def cubic_intercept_amplitude(g1, g3):
     if g3 == 0:
         raise ValueError("a cubic term of zero has no intercept")
     return math.sqrt(4 / 3 * abs(g1 / g3))
+
+
+# BASEBAND PATH
+# The combiner from its element values and the OTA as a four-terminal admittance, one frequency at a time. Node
+# order: o1 o2 o3 o4 vg_p vg_n out_p out_n. The arms are voltages, or nodes of admittance y_arm driven by currents.
+
+@dataclass
+class Baseband:
+    r1: float
+    c1: float
+    r_s: float
+    r_f: float
+    c_f: float
+    ota: Callable[[float], np.ndarray]   # 4 x 4 admittance at in_p in_n out_p out_n, current into the OTA
+    c_in: float = 0.0                    # wiring at each summing node
+    c_out: float = 0.0                   # load and wiring at each output
+
+    def solve(self, omega, arms, error=0j, y_arm=None):
+        """Node voltages for arm voltages (or arm currents into nodes of admittance y_arm) and an error-voltage
+        source in series with the OTA's differential input, split as +error/2 at in_p and -error/2 at in_n.
+
+        Returns (arm voltages, o1..o4, vg_p, vg_n, out_p, out_n)."""
+        arms = np.asarray(arms, complex)
+        driven = y_arm is None
+        size = 8 if driven else 12
+        matrix = np.zeros((size, size), complex)
+        rhs = np.zeros(size, complex)
+        g1, y1, g_s = 1 / self.r1, 1j * omega * self.c1, 1 / self.r_s
+        y_f = 1 / self.r_f + 1j * omega * self.c_f
+        o = lambda k: k                          # noqa: E731
+        vg_p, vg_n, out_p, out_n = 4, 5, 6, 7
+        arm = lambda k: None if driven else 8 + k  # noqa: E731
+
+        def stamp(a, b, y):
+            """Admittance y between unknowns a and b; None is a known voltage, handled by the caller."""
+            for p, q in ((a, b), (b, a)):
+                if p is not None:
+                    matrix[p, p] += y
+                    if q is not None:
+                        matrix[p, q] -= y
+
+        for k in range(4):
+            previous = (k - 1) % 4
+            stamp(o(k), arm(k), g1)
+            stamp(o(k), arm(previous), y1)
+            if driven:
+                rhs[o(k)] += g1 * arms[k] + y1 * arms[previous]
+            target = {0: vg_p, 2: vg_n}.get(k)
+            stamp(o(k), target, g_s)
+        if not driven:
+            for k in range(4):
+                matrix[arm(k), arm(k)] += y_arm
+                rhs[arm(k)] += arms[k]
+        stamp(vg_p, out_n, y_f)
+        stamp(vg_n, out_p, y_f)
+        for node, c in ((vg_p, self.c_in), (vg_n, self.c_in), (out_p, self.c_out), (out_n, self.c_out)):
+            matrix[node, node] += 1j * omega * c
+        terminals = [vg_p, vg_n, out_p, out_n]
+        offset = np.array([error / 2, -error / 2, 0, 0])
+        y_ota = self.ota(omega)
+        for i, row in enumerate(terminals):
+            for j, column in enumerate(terminals):
+                matrix[row, column] += y_ota[i, j]
+            rhs[row] -= y_ota[i] @ offset
+        solution = np.linalg.solve(matrix, rhs)
+        voltages = arms if driven else solution[8:]
+        return voltages, solution[:8]
+
+    def output(self, omega, arms, **options):
+        _, nodes = self.solve(omega, arms, **options)
+        return nodes[6] - nodes[7]
+
+    def error_voltage(self, omega, arms, **options):
+        """Differential voltage at the OTA's input terminals."""
+        error = options.get("error", 0j)
+        _, nodes = self.solve(omega, arms, **options)
+        return nodes[4] - nodes[5] + error
+
+    def arm_load(self, omega, arms):
+        """Mean admittance that the combiner presents to an arm for the given arm voltages."""
+        voltages, nodes = self.solve(omega, arms)
+        loads = []
+        for k in range(4):
+            following = (k + 1) % 4
+            current = (voltages[k] - nodes[k]) / self.r1 + 1j * omega * self.c1 * (voltages[k] - nodes[following])
+            loads.append(current / voltages[k])
+        return sum(loads) / 4
+
+
+def wanted_sequence(first_arm, phases=4):
+    """Arm voltages of the wanted sideband: arm k turned by 2 pi (k - 1) / N from arm 1."""
+    return [first_arm * cmath.exp(2j * math.pi * k / phases) for k in range(phases)]
+
+
+def open_loop_gain(admittance, omega, c_out):
+    """Differential output over differential input of a four-terminal OTA loaded by c_out on each output."""
+    outputs = admittance[2:, 2:] + 1j * omega * c_out * np.eye(2)
+    driven = admittance[2:, :2] @ np.array([0.5, -0.5])
+    v_out = np.linalg.solve(outputs, -driven)
+    return v_out[0] - v_out[1]
