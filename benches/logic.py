@@ -16,9 +16,16 @@ LOGIC = ROOT / "tests" / "logic"
 # TESTBENCHES
 # Top module, its own sources after the RTL, and the counts it must print.
 RUNS = (
-    ("sequencer_tb", ("sequencer_model.sv", "sequencer_tb.sv"), ("checks", "failures")),
+    ("sequencer_tb", ("sequencer_model.sv", "sequencer_tb.sv"), ("enables", "aborts", "checks", "failures")),
+    ("sequencer_power_up", ("sequencer_power_up.sv",),
+     ("power_up_flops", "power_up_states", "power_up_flops_short", "power_up_states_short", "power_up_checks",
+      "power_up_failures")),
     ("sequencer_reset", ("sequencer_reset.sv",), ("reset_samples", "x_outputs")),
 )
+
+PRINTED = ("failures", "checks", "x_outputs", "reset_samples", "testbench_failures", "testbench_checks",
+           "enables", "aborts", "power_up_failures", "power_up_checks", "power_up_flops", "power_up_states",
+           "power_up_states_short")
 
 FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
 
@@ -76,14 +83,29 @@ def simulate(top, sources, work):
     return run.stdout
 
 
+def combine(figures):
+    """Totals over the testbench and the power-up sweep, after checking that the sweep tried every state."""
+    for suffix in ("", "_short"):
+        flops, states = figures[f"power_up_flops{suffix}"], figures[f"power_up_states{suffix}"]
+        if states != 2 ** flops:
+            raise BenchError(f"the power-up sweep tried {states} of the 2^{flops} states of its design")
+    if figures["checks"] == 0 or figures["power_up_checks"] == 0 or figures["reset_samples"] == 0:
+        raise BenchError("a testbench made no check")
+    return {
+        **figures,
+        "testbench_checks": figures["checks"],
+        "testbench_failures": figures["failures"],
+        "checks": figures["checks"] + figures["power_up_checks"],
+        "failures": figures["failures"] + figures["power_up_failures"],
+    }
+
+
 def measure(rtl, work):
     figures = {}
     for top, sources, names in RUNS:
         text = simulate(top, [rtl, *(LOGIC / source for source in sources)], work)
         figures.update(parse_figures(text, names))
-    if figures["checks"] == 0 or figures["reset_samples"] == 0:
-        raise BenchError("a testbench made no check")
-    return figures
+    return combine(figures)
 
 
 def main(argv=None):
@@ -104,7 +126,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name in ("failures", "checks", "x_outputs", "reset_samples"):
+    for name in PRINTED:
         print(f"{name} = {figures[name]}")
     return 0
 

@@ -38,13 +38,6 @@ module sequencer_model #(
         end
     end
 
-    // Each output reaches its running value a fixed number of edges after en rose, whatever state the
-    // counted edges started from; before that its value is only defined after a clear.
-    task automatic forget(input int edges_seen);
-        edges = edges_seen;
-        cleared = 1'b0;
-    endtask
-
     // OUTPUTS
     assign bias_en = edges >= BIAS_EDGES;
     assign lo_en = edges >= BIAS_EDGES;

@@ -5,7 +5,6 @@ module sequencer_tb;
 
     localparam int PERIOD = 20;
     localparam int READY_EDGES = 16;
-    localparam int LENGTH = 14;
     localparam int RANDOM_CHANGES = 600;
     localparam int PRINTED_FAILURES = 20;
 
@@ -15,6 +14,8 @@ module sequencer_tb;
     int seed = 1789;
     int checks = 0;
     int failures = 0;
+    int enables = 0;
+    int aborts = 0;
 
     // DESIGNS AND REFERENCES
     // A second pair with other stage counts sees the same stimulus, so the parameters are checked too.
@@ -117,6 +118,21 @@ module sequencer_tb;
     always @(posedge dut_out[1]) switch_rise = $realtime;
     always @(posedge dut_out[0]) ready_rise = $realtime;
 
+    // SCENARIO COUNTS
+    // An enable is a rise of en after it was low, and an abort is a fall of en before the reference raised
+    // ready.
+    bit ready_since_enable = 1'b0;
+
+    always @(posedge model_out[0]) ready_since_enable = 1'b1;
+
+    always @(en) begin
+        if ($realtime > 0 && en === 1'b1) begin
+            enables++;
+            ready_since_enable = 1'b0;
+        end
+        if (en === 1'b0 && !ready_since_enable) aborts++;
+    end
+
     // SEQUENCES
     task automatic fall_at_each_stage(input int offset);
         for (int stage = 0; stage <= READY_EDGES + 1; stage++) begin
@@ -139,21 +155,6 @@ module sequencer_tb;
         #(width);
         en = 1'b0;
         repeat (4) @(posedge clk_seq);
-    endtask
-
-    // Non-thermometer states as a power-up with en high can leave them. The reference only knows that sync is full.
-    task automatic corrupt(input logic [LENGTH-1:0] state);
-        after_edge(3);
-        en = 1'b1;
-        after_edge(PERIOD / 2 + 1);
-        dut.sync = 2'b11;
-        dut.stage = state;
-        model.forget(2);
-        #1;
-        check(dut_out[0] === 1'b0, $sformatf("ready low from state %b", state));
-        repeat (LENGTH) @(posedge clk_seq);
-        #1;
-        check(dut_out === 5'b11011, $sformatf("running after flushing state %b", state));
     endtask
 
     initial begin
@@ -232,14 +233,9 @@ module sequencer_tb;
         end
         repeat (READY_EDGES + 1) @(posedge clk_seq);
 
-        // CORRUPTED STATES
-        corrupt(14'b11111111111110);
-        corrupt(14'b10000000000001);
-        corrupt(14'b11111101111111);
-        corrupt(14'b01010101010101);
-
         // RANDOM EN
         // A quarter of the steps are shorter than a period, the rest reach far into the sequence or past it.
+        after_edge(3);
         for (int change = 0; change < RANDOM_CHANGES; change++) begin
             int kind, duration;
             kind = $dist_uniform(seed, 0, 3);
@@ -253,6 +249,8 @@ module sequencer_tb;
         en = 1'b0;
         repeat (2) @(posedge clk_seq);
         #1;
+        $display("enables = %0d", enables);
+        $display("aborts = %0d", aborts);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
