@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -8,6 +9,7 @@ import sys
 import time
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +27,7 @@ RULE_METRICS = ("6_report.json", ["finish__timing__drv__max_slew", "finish__timi
                                   "finish__timing__drv__max_fanout"])
 
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+DERATE_PLACES = 5
 
 
 class FlowError(Exception):
@@ -165,6 +168,18 @@ def corner_timing(report):
     )
 
 
+def applied_derate(timing):
+    """The derate in force, the smaller of the early and the late one."""
+    return min(timing.late_derate_pct, timing.early_derate_pct)
+
+
+def rounded_down(value, places):
+    """A figure cut, never rounded up, to its printed places, so that 4.99999 can't print as 5."""
+    if not math.isfinite(value):
+        raise FlowError(f"{value} is not a figure")
+    return str(Decimal(repr(value)).quantize(Decimal(1).scaleb(-places), rounding=ROUND_FLOOR))
+
+
 def worst(timings):
     if not timings:
         raise FlowError("no corner was timed")
@@ -206,6 +221,8 @@ def stage_violations(name, keys):
     return metric_violations(read(LOGS / name), keys, name)
 
 
+# Both corners are timed on the one SPEF that the flow extracts with the platform's single, nominal set of RC
+# rules, so the wire delays are the same at the slow and the fast corner.
 def time_corner(name, liberty):
     environment = dict(os.environ, LIBERTY=" ".join(liberty), NETLIST=str(RESULTS / "6_final.v"),
                        SPEF=str(RESULTS / "6_final.spef"), SDC=str(RESULTS / "6_final.sdc"))
@@ -251,9 +268,9 @@ def main():
 
     print(f"setup_slack_ns = {total.setup_slack_ns:.4f}")
     print(f"hold_slack_ns = {total.hold_slack_ns:.4f}")
-    print(f"derate_late_pct = {total.late_derate_pct:.3f}")
-    print(f"derate_early_pct = {total.early_derate_pct:.3f}")
-    print(f"derate_pct = {min(total.late_derate_pct, total.early_derate_pct):.2f}")
+    print(f"derate_late_pct = {rounded_down(total.late_derate_pct, DERATE_PLACES)}")
+    print(f"derate_early_pct = {rounded_down(total.early_derate_pct, DERATE_PLACES)}")
+    print(f"derate_pct = {rounded_down(applied_derate(total), DERATE_PLACES)}")
     print(f"violations = {sum(counts.values())}")
     print(f"flow_minutes = {minutes:.2f}")
 

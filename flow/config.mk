@@ -17,7 +17,9 @@ export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.4
 
 # CORNERS
-# At 1.60 V the cells are slower cold than hot, so the slow corner is the -40 C library.
+# At 1.60 V the cells are slower cold than hot, so the slow corner is the -40 C library. The kit's libraries end
+# at 100 C and 1.95 V, short of the macro's 125 C and 1.98 V, so neither corner reaches the hot or the
+# high-supply end of the specified range.
 CELL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CELL_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib

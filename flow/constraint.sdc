@@ -10,8 +10,10 @@ set_clock_transition 0.15 [get_clocks clk_seq]
 set_input_transition 0.2 [all_inputs]
 
 # ON-CHIP VARIATION
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+# 5.1% rather than 5%, because the derate is read back from arrival times that the report rounds to 1 fs, and
+# exactly 5% read 4.99994% on the fast corner's hold path.
+set_timing_derate -early 0.949
+set_timing_derate -late 1.051
 
 # ENABLE
 # en has no timing relation to clk_seq, so every path from it is false. Its rise reaches the first synchroniser

@@ -106,6 +106,41 @@ def test_worst_derate_is_the_smallest(late):
     assert flow.worst(timings).late_derate_pct == 4.0
 
 
+# DERATE READING
+# The recorded reports were timed with a derate of exactly 5%, which the fast corner's hold path reads as
+# 4.99994% from its rounded arrival times (0.381221 ns against 0.401285 ns).
+
+def test_rounded_five_percent_reads_below_five():
+    early = flow.corner_timing(FAST).early_derate_pct
+    assert early == pytest.approx(4.99994, abs=1e-5)
+    assert flow.rounded_down(early, flow.DERATE_PLACES) == "4.99993"
+    assert float(flow.rounded_down(early, flow.DERATE_PLACES)) < 5
+    assert flow.applied_derate(flow.worst([flow.corner_timing(SLOW), flow.corner_timing(FAST)])) < 5
+
+
+@pytest.mark.parametrize("value, text", [(5.100012, "5.10001"), (4.999999, "4.99999"), (5.0, "5.00000"),
+                                         (10.2, "10.20000"), (2.55, "2.55000")])
+def test_rounded_down_never_rounds_up(value, text):
+    assert flow.rounded_down(value, 5) == text
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_rounded_down_refuses_a_non_figure(value):
+    with pytest.raises(flow.FlowError):
+        flow.rounded_down(value, 5)
+
+
+@pytest.mark.parametrize("late, early", [(5.2, 5.1), (5.1, 5.2)])
+def test_applied_derate_is_the_smaller_of_early_and_late(late, early):
+    assert flow.applied_derate(flow.CornerTiming(1.0, 1.0, late, early, 0)) == 5.1
+
+
+@pytest.mark.parametrize("early", [(4.99994, 5.1), (5.1, 4.99994)])
+def test_worst_early_derate_is_the_smallest(early):
+    timings = [flow.CornerTiming(1.0, 1.0, 5.1, value, 0) for value in early]
+    assert flow.applied_derate(flow.worst(timings)) == 4.99994
+
+
 # MISSING OR GARBLED INPUT
 
 def test_no_corner_fails():
