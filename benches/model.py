@@ -20,7 +20,6 @@ ven bias_en 0 {vdd}"""
 POLYNOMIAL_LEVELS_MV = (20, 60, 120)     # tone amplitude at rf_in for the transconductor's polynomial
 OUTPUT_LEVELS_MV = (50, 150, 300)        # tone amplitude at lx for its output-side polynomial
 POLYNOMIAL_PERIODS = 12                  # RF periods a level, the last 8 fitted
-GAIN_STOP, GAIN_FIT = 400e-9, 100e-9     # the whole circuit settles within 0.01 dB by 250 ns after en
 
 # RF SIDE
 # The transconductor with its bias, the switch bank and the off-core tank, every switch off, then switch 1 on with
@@ -245,14 +244,16 @@ wrdata output_side.txt v(lx) i(vlx)
 
 
 # WHOLE CIRCUIT
-# The wanted tone until GAIN_STOP, then the two blockers at each level of BLOCKER_LEVELS_DBM in turn, each held for
-# BLOCKER_SETTLE and then fitted over one IF period.
+# The two blockers from en at the lower level, then at the higher one, then the wanted tone alone. The blockers come
+# first because the IF response of the wanted tone takes more than 100 ns to fall below an IM3 some 60 dB under
+# it, while the blockers' products leave the wanted window's fit untouched. Each part is fitted over its last IF
+# period.
 GAIN_BODY = """.param t_en=2n
 .param f_rf={{f_lo/2+f_if}} f_blocker1={{f_lo/2+{offset1}}} f_blocker2={{f_lo/2+{offset2}}}
 .param emf={emf} emf1={emf1} emf2={emf2}
-.param t_blockers={start} t_step={step}
-brf rf_emf 0 v={{emf*sin(6.283185307179586*f_rf*time)*(1-u(time-t_blockers))
-+ + (emf1*(u(time-t_blockers)-u(time-t_step)) + emf2*u(time-t_step))
+.param t_step={step} t_wanted={wanted}
+brf rf_emf 0 v={{emf*sin(6.283185307179586*f_rf*time)*u(time-t_wanted)
++ + (emf1*(1-u(time-t_step)) + emf2*(u(time-t_step)-u(time-t_wanted)))
 + * (sin(6.283185307179586*f_blocker1*time) + sin(6.283185307179586*f_blocker2*time))}}
 rsource rf_emf rf_in {{r_source}}
 .control
@@ -268,7 +269,8 @@ WANTED_DBM = -40
 # third-order product 2 f1 - f2 falls on it.
 BEAT_OFFSETS = (60e6, 110e6)
 BLOCKER_LEVELS_DBM = (-36, -30)
-BLOCKER_SETTLE = 100e-9
+FIRST_FIT = 300e-9     # the lower level is fitted once the part has woken, as the wanted gain was
+SETTLE = 100e-9        # after each change of the source
 
 
 def complex_values(log, names):
@@ -533,36 +535,35 @@ def level_ratios(wave, voltage_name, current_name, frequency, step, count):
 
 # TRANSISTORS
 
-def blocker_windows(f_if):
-    """Start of the blockers, the level step, the stop, and the fit window of each level."""
+def windows(f_if):
+    """Level step, start of the wanted tone, stop, and the fit windows of the two levels and of the wanted tone."""
     fit = 1 / f_if
-    start = GAIN_STOP
-    step = start + BLOCKER_SETTLE + fit
-    stop = step + BLOCKER_SETTLE + fit
-    return start, step, stop, ((step - fit, step), (stop - fit, stop))
+    step = FIRST_FIT + fit
+    wanted = step + SETTLE + fit
+    stop = wanted + SETTLE + fit
+    return step, wanted, stop, ((FIRST_FIT, step), (wanted - fit, wanted)), (stop - fit, stop)
 
 
 def transistor_run(corner):
-    """The whole circuit from en: wanted gain, then the two-tone intercept at two blocker levels."""
+    """The whole circuit from en: the two-tone intercept at two blocker levels, then the wanted gain."""
     f_lo, f_if, r_source = corner.number("f_lo"), corner.number("f_if"), corner.number("r_source")
-    f_rf = f_lo / 2 + f_if
     emfs = [measure.emf_for_dbm(level, r_source) for level in BLOCKER_LEVELS_DBM]
-    start, step, stop, windows = blocker_windows(f_if)
+    step, wanted, stop, levels, window = windows(f_if)
     body = GAIN_BODY.format(offset1=BEAT_OFFSETS[0], offset2=BEAT_OFFSETS[1], emf=measure.emf_for_dbm(WANTED_DBM, r_source),
-                            emf1=emfs[0], emf2=emfs[1], start=start, step=step, stop=f"{stop * 1e9:g}n")
-    bench.run(corner.folder, "gain", bench.whole_circuit(corner, "model: transistor gain and two-tone intercept", body))
+                            emf1=emfs[0], emf2=emfs[1], step=step, wanted=wanted, stop=f"{stop * 1e9:g}n")
+    bench.run(corner.folder, "gain", bench.whole_circuit(corner, "model: two-tone intercept and transistor gain", body))
     wave = measure.read_table(corner.folder / "gain.txt", ["time", "v(if_p)", "v(if_n)", "v(rf_in)", "v(trim_code)",
                                                            "v(xtop.vg_p)", "v(xtop.vg_n)"])
     trim.check_shipped(wave["v(trim_code)"], corner.name)
-    return two_tone_figures(wave, f_lo, f_if, r_source, windows)
+    return two_tone_figures(wave, f_lo, f_if, r_source, levels, window)
 
 
-def two_tone_figures(wave, f_lo, f_if, r_source, windows):
-    """Figures of a run whose wanted window ends at GAIN_STOP and whose two blocker levels are fitted in windows."""
+def two_tone_figures(wave, f_lo, f_if, r_source, windows, wanted_window):
+    """Figures of a run with the two blocker levels fitted in windows and the wanted tone in wanted_window."""
     time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
     error = wave["v(xtop.vg_p)"] - wave["v(xtop.vg_n)"]
     f_rf = f_lo / 2 + f_if
-    start, stop = GAIN_STOP - GAIN_FIT, GAIN_STOP
+    start, stop = wanted_window
     figures = {"gain_pin_db": measure.window_gain_db(time, output, wave["v(rf_in)"], f_if, f_rf, start, stop)}
     (wanted, _), = intercept.tone_amplitudes(time, output, [f_if], start, stop)
     wanted_gain = wanted / measure.emf_for_dbm(WANTED_DBM, r_source)

@@ -39,10 +39,11 @@ xrs1 o1 vg_p vss sky130_fd_pr__res_high_po w=2.85 l=4.53     $ R_S = 660 ohm
 xrs2 o2 vcm vss sky130_fd_pr__res_high_po w=2.85 l=4.53
 xrs3 o3 vg_n vss sky130_fd_pr__res_high_po w=2.85 l=4.53
 xrs4 o4 vcm vss sky130_fd_pr__res_high_po w=2.85 l=4.53
-* R_F = 8.1 kohm, +5.5 dB over |R_S + R1/(1 + j)| = 4.3 kohm. Its own noise at the output falls against the
-* signal as it grows, so it is as large as the OTA swing at -25 dBm allows.
-xrfp out_n vg_p vss sky130_fd_pr__res_high_po w=2.85 l=45.56
-xrfn out_p vg_n vss sky130_fd_pr__res_high_po w=2.85 l=45.56
+* R_F = 6.1 kohm, +6.6 dB over |R_S + R1/(1 + j)| = 2.87 kohm at tt, less the 1.6 dB that C_F in the OTA takes
+* at 10 MHz. Its own noise at the output falls against the signal as it grows, so it is as large as the OTA swing
+* at -22 dBm and ss_cold allows.
+xrfp out_n vg_p vss sky130_fd_pr__res_high_po w=2.85 l=52.4
+xrfn out_p vg_n vss sky130_fd_pr__res_high_po w=2.85 l=52.4
 
 .ends combiner
 

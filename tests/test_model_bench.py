@@ -147,3 +147,57 @@ def test_open_loop_gain_picks_the_differential_output():
     assert model.open_loop_gain(ideal_ota(0.2, 1e-3)(OMEGA_IF), OMEGA_IF, 0.0) == pytest.approx(400)
     assert model.open_loop_gain(ideal_ota(-0.2, 1e-3)(OMEGA_IF), OMEGA_IF, 0.0) == pytest.approx(-400)
     assert abs(model.open_loop_gain(ideal_ota(0.2, 1e-3)(OMEGA_IF), OMEGA_IF, 1e-12)) < 400
+
+
+# TWO-TONE FIGURES OF THE WHOLE-CIRCUIT RUN
+
+def two_tone_wave(im3_low, im3_high, wanted_gain=10.0, alias=0.0):
+    """A record with the bench's windows: IM3 and beats at each blocker level, then the wanted tone."""
+    f_if = 10e6
+    step, wanted, stop, levels, window = model_bench.windows(f_if)
+    generator = np.random.default_rng(5)
+    time = np.concatenate([[0.0], np.cumsum(generator.uniform(5e-12, 20e-12, size=int(stop / 12e-12) + 2000))])
+    time = time[time <= stop + 1e-9]
+    emf = measure.emf_for_dbm(model_bench.WANTED_DBM, 50)
+    out = np.where(time < step, im3_low, np.where(time < wanted, im3_high, 0.0)) * np.cos(2 * math.pi * f_if * time)
+    out += np.where(time < wanted, 0.2, 0.0) * np.cos(2 * math.pi * 60e6 * time)
+    out += np.where(time >= wanted, wanted_gain * emf, 0.0) * np.sin(2 * math.pi * f_if * time + 0.4)
+    out += alias * np.cos(2 * math.pi * 1910e6 * time)
+    error = np.where(time < wanted, 0.01, 0.0) * np.cos(2 * math.pi * 60e6 * time)
+    pin = emf * np.sin(2 * math.pi * 910e6 * time)
+    wave = {"time": time, "v(if_p)": out / 2, "v(if_n)": -out / 2, "v(rf_in)": pin, "v(xtop.vg_p)": error / 2,
+            "v(xtop.vg_n)": -error / 2}
+    return wave, levels, window
+
+
+def test_two_tone_figures_of_a_cubic_product():
+    # IM3 rising 18 dB for the 6 dB step is third order; the intercept follows from the lower level.
+    wave, levels, window = two_tone_wave(1e-4, 1e-4 * 10 ** (18 / 20))
+    figures = model_bench.two_tone_figures(wave, 1.8e9, 10e6, 50, levels, window)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert figures["wanted_gain_emf_db"] == pytest.approx(20.0, abs=0.01)
+    tone = measure.emf_for_dbm(model_bench.BLOCKER_LEVELS_DBM[0], 50)
+    expected = measure.available_power_dbm(tone * math.sqrt(tone * 10 / 1e-4), 50)
+    assert figures["oob_iip3_transistors_dbm"] == pytest.approx(expected, abs=0.02)
+    assert figures["ota_error_60_level1_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_two_tone_figures_ignore_the_mixed_blocker_term():
+    wave, levels, window = two_tone_wave(1e-4, 8e-4, alias=1e-3)
+    clean = model_bench.two_tone_figures(*two_tone_wave(1e-4, 8e-4)[:1], 1.8e9, 10e6, 50, levels, window)
+    figures = model_bench.two_tone_figures(wave, 1.8e9, 10e6, 50, levels, window)
+    assert figures["im3_level1_mv"] == pytest.approx(clean["im3_level1_mv"], rel=0.01)
+
+
+def test_two_tone_figures_see_a_swapped_level_order():
+    # A product that falls at the higher level reads as a negative slope, which the slope row refuses.
+    wave, levels, window = two_tone_wave(8e-4, 1e-4)
+    assert model_bench.two_tone_figures(wave, 1.8e9, 10e6, 50, levels, window)["im3_slope"] == pytest.approx(-3.01, abs=0.01)
+
+
+def test_two_tone_figures_refuse_a_short_record():
+    wave, levels, window = two_tone_wave(1e-4, 8e-4)
+    keep = wave["time"] < window[0]
+    short = {name: values[keep] for name, values in wave.items()}
+    with pytest.raises(measure.MeasureError):
+        model_bench.two_tone_figures(short, 1.8e9, 10e6, 50, levels, window)
