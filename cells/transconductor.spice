@@ -19,14 +19,16 @@ xmrep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 p
 
 * ERROR AMPLIFIER
 * Senses the inverter output at gate_p, where rbias_p has already filtered the RF, against the replica. A PMOS
-* pair, because its inputs sit 0.6 to 1.3 V up while the NMOS gate it drives needs 0.5 to 0.75 V.
+* pair, because its inputs sit 0.55 to 1.27 V up while the NMOS gate it drives needs 0.8 to 0.9 V. The tail has
+* only 0.3 to 0.37 V across it at the hot corners, so it and its diode run near 1 uA/um, where they need
+* 0.1 to 0.15 V. At L = 1 um and 11 uA/um the diode took 1.5 V of V_SG at 1.62 V and left the tail in triode.
 xmafeed apbias ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ one ib_gm
-xmapd apbias apbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmatail atail apbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.9 ps=17.16    $ 2 ib_gm: slews the 3 pF on gate_n within about 40 ns of wake-up
-xmain amir gate_p atail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ lvt leaves the tail room at ff_hot
-xmaref nbias rep atail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmamir amir amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaout nbias amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmapd apbias apbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=97.16 ps=97.16
+xmatail atail apbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=97.16 ps=97.16    $ one ib_gm; at two the pair's gm took the replica loop under 45 deg
+xmain amir gate_p atail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xmaref nbias rep atail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xmamir amir amir vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ W/L = 2 puts amir near the gate_n voltage, so out sits within 3 mV of rep
+xmaout nbias amir vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20    $ dominant pole of the bias loop
 xrbias_n nbias gate_n vss sky130_fd_pr__res_high_po w=0.35 l=5     $ about 5 kohm: its noise at the gate is 3% of the source's
 xmoff_n gate_n bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
