@@ -9,7 +9,8 @@
 * The 20 uA reference comes from its own rail, so i(vdd) is the macro's supply current alone.
 vdd vdd 0 {vdd}
 vreference reference 0 {vdd}
-iref reference iref dc 20u
+.include reference.spice
+xreference reference iref reference_current
 
 * LO AND SEQUENCER CLOCKS
 * Complementary rail-to-rail LO from 50 ohm with 30 ps edges; clk_seq and en as logic edges from 50 ohm.

@@ -11,7 +11,7 @@ SEARCH_DECK = """trim search with the OTA in its loop
 .param trim_code={nominal}
 vdd vdd 0 {{vdd}}
 vreference reference 0 {{vdd}}
-iref reference iref dc 20u
+""" + f".include {bench.ROOT / 'benches/reference.spice'}\n" + """xreference reference iref reference_current
 ven bias_en 0 {{vdd}}
 vtrim0 trim0 0 {{vdd*(trim_code-2*floor(trim_code/2))}}
 vtrim1 trim1 0 {{vdd*(floor(trim_code/2)-2*floor(trim_code/4))}}

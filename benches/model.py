@@ -13,9 +13,9 @@ PHASES = 4
 
 # SUPPLY AND BIAS
 # Shared by the decks below; the 20 uA reference comes from its own rail, as in the benches' fixture.
-SUPPLY = """vdd vdd 0 {vdd}
+SUPPLY = f".include {bench.ROOT / 'benches/reference.spice'}\n" + """vdd vdd 0 {vdd}
 vreference reference 0 {vdd}
-iref reference iref dc 20u
+xreference reference iref reference_current
 ven bias_en 0 {vdd}"""
 IIP3_OFFSETS = (50e6, 100e6)
 POLYNOMIAL_LEVELS_MV = (20, 60, 120)     # tone amplitude at rf_in for the transconductor's polynomial

@@ -18,7 +18,7 @@ LINEAR_DECK = """noise: {what}
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
-iref vdd iref dc 20u
+""" + f".include {bench.ROOT / 'benches/reference.spice'}\n" + """xreference vdd iref reference_current
 ven bias_en 0 {{vdd}}
 vtrim0 trim0 0 {{vdd*{bit0}}}
 vtrim1 trim1 0 {{vdd*{bit1}}}

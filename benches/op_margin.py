@@ -18,7 +18,7 @@ SATURATED = {
         "xm1", "xm2a", "xm2b", "xm2c", "xm2d", "xm3", "xm4",
         "xm6", "xm5c",
         "xmtail", "xmeref", "xmefb", "xmedr", "xmedf", "xmemir", "xmesrc",
-        "xmrsrc", "xmrep", "xmfol", "xmcq", "xmq",
+        "xmrsrc", "xmrep", "xmfol", "xmq",
     ],
     "transconductor": [
         "xmref", "xmrsink", "xmrep",
@@ -45,10 +45,10 @@ SELF_CASCODE = "lower device of a self-cascode, in triode by design under its wi
 EXCLUDED = {
     "bias": {
         "xinvp": LOGIC, "xinvn": LOGIC, "xhdr": HEADER,
-        "xpdiref": POWER_DOWN, "xpdvbn": POWER_DOWN, "xpdn1": POWER_DOWN, "xpdst": POWER_DOWN,
+        "xpdvbn": POWER_DOWN, "xpdn1": POWER_DOWN, "xpdst": POWER_DOWN,
         "xpddr": POWER_DOWN, "xpdrep": POWER_DOWN, "xpdvcm": POWER_DOWN, "xpdg": POWER_DOWN,
         "xpuvbp": POWER_DOWN, "xpuvcp": POWER_DOWN, "xpuvbf": POWER_DOWN, "xpdsw": POWER_DOWN,
-        "xenref": "reference switch, fully on in triode while bias_en is high",
+        "xenref": "reference pin switch, fully on in triode while bias_en is high",
         "xdivsw": "divider switch, fully on in triode while bias_en is high",
         "xsupu": "start-up pull-up, a weak resistor in triode",
         "xsusn": "start-up sense, holds the start node at vss in triode once the core runs",

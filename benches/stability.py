@@ -163,7 +163,8 @@ def environment(cells, loop, renamed, extra_nodes):
     empty = [cell for cell in NETWORK if not has_content(cells.get(cell, ([], []))[1])]
     if empty:
         raise BenchError(f"{', '.join(empty)} missing or an empty placeholder in the netlist")
-    text = "vsup vdd 0 {vdd}\nvref_supply vddref 0 {vdd}\niref vddref iref 20u\nven en_in 0 0\n"
+    text = f".include {bench.ROOT / 'benches/reference.spice'}\n"
+    text += "vsup vdd 0 {vdd}\nvref_supply vddref 0 {vdd}\nxreference vddref iref reference_current\nven en_in 0 0\n"
     text += "xenable en_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2\n"
     text += instance("bias", loop, renamed, extra_nodes)
     text += instance("ota", loop, renamed, extra_nodes)

@@ -5,13 +5,14 @@ porphase bias and baseband start-up
 * (vbp at vdd, n1 at 0). The first holds it for 50 ns of transient before bias_en rises. The second rises at
 * 2 ns, before its outputs, held at the supply in the operating point, bleed into the combiner.
 vsup vdd 0 {vdd}
+.include reference.spice
 vsource_en_a en_in_a 0 pulse({vdd} 0 50n 0.2n 0.2n 1u 2u)
 vsource_en_b en_in_b 0 pulse({vdd} 0 2n 0.2n 0.2n 1u 2u)
 xenable_a en_in_a 0 0 vdd vdd bias_en_a sky130_fd_sc_hd__inv_2
 xenable_b en_in_b 0 0 vdd vdd bias_en_b sky130_fd_sc_hd__inv_2
 
 * DISCHARGED START
-iref_a vdd iref_a 20u
+xreference_a vdd iref_a reference_current
 xbias_a vdd 0 iref_a bias_en_a ib_gm_a ib_ota_a vcm_a bias
 xgm_a vdd 0 rf_a lx_a ib_gm_a bias_en_a transconductor
 rsource_a rf_a 0 {r_source}
@@ -24,7 +25,7 @@ cload_p_a out_p_a 0 {c_load}
 cload_n_a out_n_a 0 {c_load}
 
 * OTA OUTPUTS AT THE SUPPLY
-iref_b vdd iref_b 20u
+xreference_b vdd iref_b reference_current
 xbias_b vdd 0 iref_b bias_en_b ib_gm_b ib_ota_b vcm_b bias
 xgm_b vdd 0 rf_b lx_b ib_gm_b bias_en_b transconductor
 rsource_b rf_b 0 {r_source}

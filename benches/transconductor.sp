@@ -4,7 +4,8 @@ porphase transconductor bias: inverter current and transconductance at the corne
 * The transconductor has a rail of its own, so its current is read apart from the bias block's.
 vdd vdd 0 {vdd}
 vgm vdd_gm 0 {vdd}
-iref vdd iref dc 20u
+.include reference.spice
+xreference vdd iref reference_current
 ven bias_en 0 {vdd}
 
 * BIAS AND TRANSCONDUCTOR

@@ -13,8 +13,8 @@ xcin_p3 rf_in gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * One PMOS unit of the inverter, diode-connected as the inverter's PMOS is at DC, carries 4.8 ib_gm. The error
 * amplifier moves the NMOS gate until the inverter's output sits at the replica's drain, so every PMOS unit of the
 * inverter carries the replica's current at the same V_SG and V_SD, in the same model bin, at every corner.
-xmref ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ ib_gm diode
-xmrsink rep ib_gm vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=2 ad=2.78 as=4.64 pd=22.2 ps=33.3    $ 4.8 x ib_gm, about 215 uA at tt
+xmref ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16    $ ib_gm diode
+xmrsink rep ib_gm vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=4 ad=11.14 as=11.14 pd=77.96 ps=77.96    $ 4.8 x ib_gm, about 215 uA at tt
 xmrep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.8    $ one of the sixteen inverter units
 
 * ERROR AMPLIFIER
@@ -22,7 +22,7 @@ xmrep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 p
 * pair, because its inputs sit 0.55 to 1.27 V up while the NMOS gate it drives needs 0.8 to 0.9 V. The tail has
 * only 0.3 to 0.37 V across it at the hot corners, so it and its diode run near 1 uA/um, where they need
 * 0.1 to 0.15 V. At L = 1 um and 11 uA/um the diode took 1.5 V of V_SG at 1.62 V and left the tail in triode.
-xmafeed apbias ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ one ib_gm
+xmafeed apbias ib_gm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16    $ one ib_gm
 xmapd apbias apbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=97.16 ps=97.16
 xmatail atail apbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=97.16 ps=97.16    $ one ib_gm; at two the pair's gm took the replica loop under 45 deg
 xmain amir gate_p atail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16

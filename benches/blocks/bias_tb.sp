@@ -7,7 +7,8 @@ bias hand bench
 
 vsup vdd 0 {vdd}
 vsref vddref 0 {vdd}
-iref vddref iref 20u
+.include ../reference.spice
+xreference vddref iref reference_current
 * CONTROL
 vpulse enb_src 0 pulse({vdd} 0 100n 0.2n 0.2n 1 2)
 xinv enb_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2
