@@ -216,6 +216,12 @@ def node_value(log, name):
         raise MarginError(f"{name} reads '{found[-1]}', not a number") from None
 
 
+def check_working_point(vcm, output_cm):
+    if not abs(output_cm - vcm) <= OUTPUT_CM_TOLERANCE:
+        raise MarginError(f"the OTA output common mode is {output_cm:.3f} V against vcm {vcm:.3f} V, so the "
+                          "operating point is not the working one")
+
+
 # SETTLING
 
 def final_voltages(path):
@@ -276,9 +282,7 @@ def main():
     (corner.folder / "margins.txt").write_text(table(margins, devices))
     vcm = node_value(log, "v(vcm)")
     output_cm = (node_value(log, "v(if_p)") + node_value(log, "v(if_n)")) / 2
-    if abs(output_cm - vcm) > OUTPUT_CM_TOLERANCE:
-        raise MarginError(f"the OTA output common mode is {output_cm:.3f} V against vcm {vcm:.3f} V, so the "
-                          "operating point is not the working one")
+    check_working_point(vcm, output_cm)
 
     for cell, instance in INSTANCES.items():
         path, margin = least(margins, instance + ".")
