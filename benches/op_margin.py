@@ -47,7 +47,7 @@ EXCLUDED = {
         "xinvp": LOGIC, "xinvn": LOGIC, "xhdr": HEADER,
         "xpdvbn": POWER_DOWN, "xpdn1": POWER_DOWN, "xpdst": POWER_DOWN,
         "xpddr": POWER_DOWN, "xpdrep": POWER_DOWN, "xpdvcm": POWER_DOWN, "xpdg": POWER_DOWN,
-        "xpuvbp": POWER_DOWN, "xpuvcp": POWER_DOWN, "xpuvbf": POWER_DOWN, "xpdsw": POWER_DOWN,
+        "xpuvbp": POWER_DOWN, "xpuvcp": POWER_DOWN, "xpuvbf": POWER_DOWN,
         "xenref": "reference pin switch, fully on in triode while bias_en is high",
         "xdivsw": "divider switch, fully on in triode while bias_en is high",
         "xsupu": "start-up pull-up, a weak resistor in triode",
