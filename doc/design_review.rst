@@ -4,7 +4,7 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan added four cases (R1 to R4 below), and a review of the first cut, reading its
 netlists, benches, logs and waveforms, added cases 11 to 20. We keep every finding here with the test or run
-that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named.
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,9 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - The summer gain was taken as R_F/R_S, but each node drives R_S through R1/(1 + j). At ff_hot this left
        12.5 dB against the 15 dB gain row.
      - serious
-     - R_F (8.1 kohm) is sized against R_S + R1/(1 + j) = 1 kohm + 5 kohm/(1 + j), for +5.5 dB in the summer.
-     - ``function`` at every corner (``conversion_gain``); the model comparison is pending
-       (``porphase:spec:model_agreement``)
+     - R_F (6.1 kohm at tt) is sized against |R_S + R1/(1 + j)| = 2.87 kohm, for +6.6 dB in the summer before
+       the pole of C_F.
+     - ``function`` at every corner (``conversion_gain``), ``model`` (``model_agreement``)
    * - 3
      - With C_H returned to vcm, the RF current that leaves the switches flows through the vcm buffer, costing
        1 to 2 dB of gain and putting RF on vcm.
@@ -45,15 +45,15 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
      - serious
      - Eight codes from 0.72 to 1.38 of nominal, with a code on the typical R1 C1 (see R4). The trim search
        reports a code at an end of the range (``trim_at_end``).
-     - ``irr``; the crossing run is pending (``crossings``)
+     - ``irr``; the crossing run recorded in ``doc/crossings.md``
    * - 5
      - Powering up with en high never clears a counter-based sequencer, so its outputs stay unknown in Icarus
        and could raise ready early on silicon.
      - serious
      - The sequence is a shift register fed by the synchronised en, each output the AND of every stage up to
        its own, so any power-up state is flushed within the sequence length.
-     - ``function`` (the RTL acting through d_cosim); the Icarus reset case with en high at power-up is pending
-       (``logic``)
+     - ``function`` (the RTL acting through d_cosim); ``logic`` (``logic_reset``, and the power-up sweep of
+       case 31)
    * - 6
      - At 125 C the added noise grows by 398/300 and a fixed mirror current lets gm fall by a fifth, so the hot
        noise figure reached the 10 dB row; a bench with its source resistor at the corner temperature hides
@@ -65,8 +65,9 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
    * - 7
      - The locked figures stability.pm_min_deg and flow.derate_pct had no bench that printed them.
      - serious for CI
-     - The stability bench prints every loop's margin and the worst one. The flow script is pending.
-     - ``stability``; ``flow`` pending
+     - The stability bench prints every loop's margin and the worst one. The flow script prints the derate it
+       applied.
+     - ``stability``; ``flow`` (``flow_derate``)
    * - 8
      - A 1.2 us compression sweep from -45 to -15 dBm has steps too coarse to place P1dB.
      - minor
@@ -89,8 +90,8 @@ that covers it. Where that test is not built yet, the row of ``signoff/pending``
        Unequal wiring on a1 to a4 or o1 to o4 could cost 3 dB of image rejection that no row would see.
      - serious
      - Once switch_bank and combiner are drawn, every whole-circuit deck of a binding row takes their extracted
-       netlists. Until then the rows stay schematic figures and the layout rows stay pending.
-     - pending: ``switch_bank`` and ``combiner`` layout
+       netlists.
+     - every whole-circuit bench of ``signoff/porphase.toml`` with both layout keys set
    * - R2
      - ready comes from a fixed count, and no row compares it with the settled IF, so ready could rise before
        the output has settled at a slow corner.
