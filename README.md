@@ -28,29 +28,6 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file, an
 ngspice's d_cosim with Icarus, and as kit standard cells from Yosys in the power-down bench. The datasheet is
 `doc/datasheet.md`.
 
-## Operation
-
-After en rises, the sequencer synchronises it to clk_seq and raises bias_en and lo_en together. Five cycles
-later it releases div_rst, one cycle after that it raises sw_en, and seven cycles later ready. en low clears every
-output at once. The LO divider is a Johnson loop of TSPC flops clocked on both LO edges, so ph2 always follows
-ph1 by a quarter of the 900 MHz period and the wanted sideband cannot flip.
-
-The trim pins scale every R1 of the polyphase stage together (trim2 is the most significant bit). Codes 0 to 7
-give R1 = 0.759, 0.832, 0.912, 1.000, 1.076, 1.157, 1.245 and 1.339 of nominal. Code 3 sits on the typical R1 C1,
-three steps of 9.6% lie below it and four of 7.6% above. They cover R1 C1 from 0.72 to 1.38 of nominal with a
-worst residual of 4.6% at the slow end (R1 C1 of 1.38), which alone limits the image rejection to about 32.6 dB.
-The part ships with one code per corner, held in `cells/trim_codes.csv`. Every bench applies its corner's code,
-and the trim search of the `irr` bench must find the same code there (the project row `trim_code_shipped`):
-
-| corner | code |
-|---|---|
-| tt | 3 |
-| ss_cold | 1 |
-| ss_hot | 0 (an end of the range) |
-| ff_hot | 6 |
-
-iref must be 20 uA at every corner; it is taken to vss in power-down. en must be low while vdd ramps.
-
 ## Results
 
 The switch bank and the combiner are simulated from their extracted layouts and every other block as
@@ -168,6 +145,31 @@ re-enable run use ngspice's KLU solver, which took the function run from 8.6 to 
 figures. A second `.ci/run` in a fresh clone of commit fd1bcee, which changes no circuit or bench, gave the same
 values.csv and took 36.1 minutes (spec check 34.5), so the run time moves by about 10% from run to run.
 
+## Operation
+
+After en rises, the sequencer synchronises it to clk_seq and raises bias_en and lo_en together. Five cycles
+later it releases div_rst, one cycle after that it raises sw_en, and seven cycles later ready. en low clears every
+output at once. The LO divider is a Johnson loop of TSPC flops clocked on both LO edges, so ph2 always follows
+ph1 by a quarter of the 900 MHz period and the wanted sideband cannot flip.
+
+The trim pins scale every R1 of the polyphase stage together (trim2 is the most significant bit). Codes 0 to 7
+give R1 = 0.759, 0.832, 0.912, 1.000, 1.076, 1.157, 1.245 and 1.339 of nominal. Code 3 sits on the typical R1 C1,
+three steps of 9.6% lie below it and four of 7.6% above. They cover R1 C1 from 0.72 to 1.38 of nominal with a
+worst residual of 4.6% at the slow end (R1 C1 of 1.38), which alone limits the image rejection to about 32.6 dB.
+The part ships with one code per corner, held in `cells/trim_codes.csv`. Every bench applies its corner's code,
+and the trim search of the `irr` bench must find the same code there (the project row `trim_code_shipped`):
+
+| corner | code |
+|---|---|
+| tt | 3 |
+| ss_cold | 1 |
+| ss_hot | 0 (an end of the range) |
+| ff_hot | 6 |
+
+iref must be 20 uA at every corner. The pin is open in power-down, so the reference's own compliance takes it
+to its rail, and it sits at 1.05 to 1.19 V when enabled. en must be low while vdd ramps: from a power-up state
+that a wake-up passes through, the sequencer carries on from that point of its sequence.
+
 ## Layout
 
 The switch bank and the combiner are drawn by `layout/switch_bank.tcl` and `layout/combiner.tcl`, which read
@@ -189,7 +191,8 @@ finger on its own and that made the transients 2.4 times slower.
 
 `make crossings` runs each block's shortest bench at the crossings of the specified ranges
 (`studies/crossings.toml`), and `make mismatch` the trimmed image rejection over 16 mismatch samples at the hot
-corners (`studies/mismatch.toml`). Their recorded results are in `doc/crossings.md` and `doc/mismatch.md`.
+corners (`studies/mismatch.toml`). Their recorded results are in `doc/crossings.md` and `doc/mismatch.md`; the
+recorded mismatch run took 8 samples a corner, not 16, and the LO generator's mismatch samples were not run.
 
 `make datasheet-runs` sweeps the IF from 5 to 15 MHz at every corner with the shipped trim codes
 (`studies/datasheet.toml`, bench `benches/if_response.py`). `make datasheet-plots RUN=FOLDER` then draws the
