@@ -81,7 +81,7 @@ def search(corner):
 
 
 def tone_gains(corner, code):
-    """Wanted and image gains at one trim code, from one run whose tone moves to the image half way."""
+    """Wanted and image gains at one trim code, from one run whose tone moves from the image to the wanted sideband."""
     folder = corner.folder
     text = bench.whole_circuit(corner, "irr tone run", TONE_BODY.format(code=code, two_tone=bench.ROOT / "benches/two_tone.spice"))
     bench.run(folder, f"tones_code{code}", text)
@@ -119,6 +119,7 @@ def main():
         return
     gains = {each: tone_gains(corner, each) for each in dict.fromkeys([shipped, trim.NOMINAL_CODE])}
     print(f"wanted_gain_db = {gains[shipped][0]:.4f}")
+    print(f"wanted_gain_untrimmed_db = {gains[trim.NOMINAL_CODE][0]:.4f}")
     print(f"irr_db = {measure.image_rejection_db(*gains[shipped]):.3f}")
     print(f"irr_untrimmed_db = {measure.image_rejection_db(*gains[trim.NOMINAL_CODE]):.3f}")
 

@@ -149,6 +149,22 @@ def compression_point(levels_dbm, gains_db, reference_gain_db):
     return float(levels[-1]), False
 
 
+def compression_sweep(time, output, pin, f_if, f_rf, ready, reference_end, step, count):
+    """Small-signal gain and the gain of each of count steps of a rising sweep, each over its last IF period.
+
+    The reference ends at reference_end and each step lasts step seconds after it. The reference must start after
+    ready has risen, because the IF is still settling during wake-up and would read a reference gain that is low.
+    """
+    start = reference_end - 1 / f_if
+    if ready >= start:
+        raise MeasureError(f"the reference starts at {start * 1e9:.1f} ns, before ready rose at {ready * 1e9:.1f} ns")
+    if count < 1 or step <= 0:
+        raise MeasureError("the sweep needs at least one step of positive length")
+    reference = window_gain_db(time, output, pin, f_if, f_rf, start, reference_end)
+    ends = [reference_end + step * (index + 1) for index in range(count)]
+    return reference, [window_gain_db(time, output, pin, f_if, f_rf, end - 1 / f_if, end) for end in ends]
+
+
 def available_power_dbm(emf_amplitude, resistance):
     """Available power of a source of peak EMF emf_amplitude behind resistance."""
     if emf_amplitude <= 0 or resistance <= 0:
@@ -199,28 +215,34 @@ def spread(values):
 
 # TWO-TONE RUN
 
-IMAGE_START = 600e-9
+WANTED_START = 600e-9
 SETTLE = 200e-9
 FIT_PERIODS = 2
+PIN_TONE_RATIO = 3
 
 
-def two_tone_gains(path, f_lo, f_if, emf=None, image_start=IMAGE_START):
-    """Wanted and image conversion gains (dB) of a run whose tone moves to the image at image_start.
+def two_tone_gains(path, f_lo, f_if, emf=None, wanted_start=WANTED_START):
+    """Wanted and image conversion gains (dB) of a run whose tone moves from the image to the wanted sideband.
 
-    Each gain is the IF over the RF pin, or over the source EMF amplitude where emf is given, fitted over the last
-    FIT_PERIODS IF periods before the change and before the end.
+    The image is fitted over the last FIT_PERIODS IF periods before wanted_start and the wanted tone over the last
+    ones of the run, so a circuit that stops converting reads a low wanted gain, never a high rejection. Each gain
+    is the IF over the RF pin, or over the source EMF amplitude where emf is given. The pin must hold the tone
+    expected in each window, which a record in the other order does not.
     """
     wave = read_table(path, ["time", "v(if_p)", "v(if_n)", "v(rf_in)"])
-    time, output = wave["time"], wave["v(if_p)"] - wave["v(if_n)"]
-    if time[-1] < image_start + SETTLE + FIT_PERIODS / f_if - 1e-12:
-        raise MeasureError("the run ends before the image tone has settled and been fitted")
-    if image_start - FIT_PERIODS / f_if < time[0]:
-        raise MeasureError("the wanted tone's fit window starts before the run")
-    gains = []
-    for end, f_rf in ((image_start, f_lo / 2 + f_if), (time[-1], f_lo / 2 - f_if)):
+    time, output, pin = wave["time"], wave["v(if_p)"] - wave["v(if_n)"], wave["v(rf_in)"]
+    if time[-1] < wanted_start + SETTLE + FIT_PERIODS / f_if - 1e-12:
+        raise MeasureError("the run ends before the wanted tone has settled and been fitted")
+    if wanted_start - FIT_PERIODS / f_if < time[0]:
+        raise MeasureError("the image tone's fit window starts before the run")
+    upper, lower = f_lo / 2 + f_if, f_lo / 2 - f_if
+    gains = {}
+    for name, end, f_rf, f_other in (("image", wanted_start, lower, upper), ("wanted", time[-1], upper, lower)):
         start = end - FIT_PERIODS / f_if
-        if emf is None:
-            gains.append(window_gain_db(time, output, wave["v(rf_in)"], f_if, f_rf, start, end))
-        else:
-            gains.append(gain_db(sine_fit(time, output, f_if, start, end)[0], emf))
-    return tuple(gains)
+        tone, _ = sine_fit(time, pin, f_rf, start, end)
+        other, _ = sine_fit(time, pin, f_other, start, end)
+        if tone < PIN_TONE_RATIO * other:
+            raise MeasureError(f"the RF pin does not hold the {name} tone from {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+        amplitude, _ = sine_fit(time, output, f_if, start, end)
+        gains[name] = gain_db(amplitude, tone if emf is None else emf)
+    return gains["wanted"], gains["image"]

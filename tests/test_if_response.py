@@ -13,9 +13,9 @@ SPEC.loader.exec_module(if_response)
 def test_tone_times_known_answers():
     assert if_response.tone_times(10e6) == pytest.approx((500e-9, 910e-9))
     assert if_response.tone_times(5e6) == pytest.approx((700e-9, 1310e-9))
-    image, stop = if_response.tone_times(15e6)
-    assert image == pytest.approx(433.3e-9)
-    assert stop - image >= measure.SETTLE + measure.FIT_PERIODS / 15e6
+    wanted, stop = if_response.tone_times(15e6)
+    assert wanted == pytest.approx(433.3e-9)
+    assert stop - wanted >= measure.SETTLE + measure.FIT_PERIODS / 15e6
 
 
 def test_tone_times_refuse_a_bad_if():

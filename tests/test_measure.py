@@ -128,6 +128,41 @@ def test_compression_point_not_reached_and_bad_input():
         measure.compression_point([-27, -29], [20.0, 20.0], 20.0)
 
 
+def stepped_record(gains_db, reference_end=445e-9, step=165e-9, f_rf=910e6):
+    """Pin and IF of a sweep whose gain is gains_db[0] until reference_end, then each later value for one step."""
+    stop = reference_end + step * (len(gains_db) - 1)
+    time = uneven_time(stop, points=int(stop / 5e-12))
+    index = np.clip(np.ceil((time - reference_end) / step), 0, len(gains_db) - 1).astype(int)
+    pin_amplitude = 0.01 * 10 ** (index * 3 / 20)
+    gain = 10 ** (np.asarray(gains_db)[index] / 20)
+    pin = pin_amplitude * np.sin(2 * math.pi * f_rf * time)
+    output = pin_amplitude * gain * np.sin(2 * math.pi * F_IF * time + 0.4)
+    return time, output, pin
+
+
+def test_compression_sweep_known_answer():
+    time, output, pin = stepped_record([20.0, 19.8, 19.0, 17.5])
+    reference, gains = measure.compression_sweep(time, output, pin, F_IF, 910e6, 306e-9, 445e-9, 165e-9, 3)
+    assert reference == pytest.approx(20.0, abs=0.02)
+    assert gains == pytest.approx([19.8, 19.0, 17.5], abs=0.02)
+    point, reached = measure.compression_point([-28, -25, -22], gains, reference)
+    assert reached and point == pytest.approx(-25, abs=0.1)
+
+
+def test_compression_sweep_refuses_a_reference_before_ready():
+    time, output, pin = stepped_record([20.0, 19.8, 19.0, 17.5])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_sweep(time, output, pin, F_IF, 910e6, 350e-9, 445e-9, 165e-9, 3)
+
+
+def test_compression_sweep_refuses_a_short_record():
+    time, output, pin = stepped_record([20.0, 19.8, 19.0])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_sweep(time, output, pin, F_IF, 910e6, 306e-9, 445e-9, 165e-9, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.compression_sweep(time, output, pin, F_IF, 910e6, 306e-9, 445e-9, 165e-9, 0)
+
+
 # NOISE
 
 def test_noise_factor_equal_sidebands_known_answer():
@@ -189,35 +224,68 @@ def write_table(path, time, columns):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
 
 
+def two_tone_record(path, time, change, f_lo, f_if, first, last, image_first=True):
+    """A two-tone record whose pin tone and IF amplitude switch at change; first and last are the IF amplitudes."""
+    late = time >= change
+    upper = 0.01 * np.sin(2 * math.pi * (f_lo / 2 + f_if) * time)
+    lower = 0.01 * np.sin(2 * math.pi * (f_lo / 2 - f_if) * time)
+    rf = np.where(late, upper, lower) if image_first else np.where(late, lower, upper)
+    output = np.where(late, last, first) * np.sin(2 * math.pi * f_if * time)
+    write_table(path, time, {"v(if_p)": 0.55 + output / 2, "v(if_n)": 0.55 - output / 2, "v(rf_in)": rf})
+
+
 def test_two_tone_gains_known_answer(tmp_path):
     time = uneven_time(1e-6, points=200000)
-    f_lo = 1.8e9
-    image = time >= measure.IMAGE_START
-    rf = np.where(image, 0.01 * np.sin(2 * math.pi * (f_lo / 2 - F_IF) * time), 0.01 * np.sin(2 * math.pi * (f_lo / 2 + F_IF) * time))
-    output = np.where(image, 0.001, 0.1) * np.sin(2 * math.pi * F_IF * time)
-    write_table(tmp_path / "run.txt", time, {"v(if_p)": 0.55 + output / 2, "v(if_n)": 0.55 - output / 2, "v(rf_in)": rf})
-    wanted, unwanted = measure.two_tone_gains(tmp_path / "run.txt", f_lo, F_IF)
+    two_tone_record(tmp_path / "run.txt", time, measure.WANTED_START, 1.8e9, F_IF, first=0.001, last=0.1)
+    wanted, image = measure.two_tone_gains(tmp_path / "run.txt", 1.8e9, F_IF)
     assert wanted == pytest.approx(20.0, abs=0.05)
-    assert unwanted == pytest.approx(-20.0, abs=0.05)
-    wanted, unwanted = measure.two_tone_gains(tmp_path / "run.txt", f_lo, F_IF, emf=0.02)
+    assert image == pytest.approx(-20.0, abs=0.05)
+    wanted, image = measure.two_tone_gains(tmp_path / "run.txt", 1.8e9, F_IF, emf=0.02)
     assert wanted == pytest.approx(20 * math.log10(0.1 / 0.02), abs=0.05)
-    assert unwanted == pytest.approx(20 * math.log10(0.001 / 0.02), abs=0.05)
+    assert image == pytest.approx(20 * math.log10(0.001 / 0.02), abs=0.05)
 
 
-def test_two_tone_gains_moved_image_start(tmp_path):
-    f_if, start, f_lo = 5e6, 700e-9, 1.8e9
+def test_two_tone_gains_stopped_circuit_reads_low_gain(tmp_path):
+    time = uneven_time(1e-6, points=200000)
+    two_tone_record(tmp_path / "run.txt", time, measure.WANTED_START, 1.8e9, F_IF, first=0.001, last=1e-5)
+    wanted, image = measure.two_tone_gains(tmp_path / "run.txt", 1.8e9, F_IF)
+    assert wanted == pytest.approx(-60.0, abs=0.1)
+    assert measure.image_rejection_db(wanted, image) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_two_tone_gains_refuse_the_wanted_tone_first(tmp_path):
+    time = uneven_time(1e-6, points=200000)
+    two_tone_record(tmp_path / "run.txt", time, measure.WANTED_START, 1.8e9, F_IF, first=0.1, last=0.001, image_first=False)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_gains(tmp_path / "run.txt", 1.8e9, F_IF)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_gains(tmp_path / "run.txt", 1.8e9, F_IF, emf=0.02)
+
+
+def test_two_tone_gains_moved_change(tmp_path):
+    f_if, change, f_lo = 5e6, 700e-9, 1.8e9
     time = uneven_time(1.3e-6, points=260000)
-    image = time >= start
-    rf = np.where(image, 0.01 * np.sin(2 * math.pi * (f_lo / 2 - f_if) * time), 0.01 * np.sin(2 * math.pi * (f_lo / 2 + f_if) * time))
-    output = np.where(image, 0.002, 0.1) * np.sin(2 * math.pi * f_if * time)
-    write_table(tmp_path / "run.txt", time, {"v(if_p)": 0.55 + output / 2, "v(if_n)": 0.55 - output / 2, "v(rf_in)": rf})
-    wanted, unwanted = measure.two_tone_gains(tmp_path / "run.txt", f_lo, f_if, image_start=start)
+    two_tone_record(tmp_path / "run.txt", time, change, f_lo, f_if, first=0.002, last=0.1)
+    wanted, image = measure.two_tone_gains(tmp_path / "run.txt", f_lo, f_if, wanted_start=change)
     assert wanted == pytest.approx(20.0, abs=0.05)
-    assert unwanted == pytest.approx(20 * math.log10(0.2), abs=0.05)
+    assert image == pytest.approx(20 * math.log10(0.2), abs=0.05)
+
+
+@pytest.mark.parametrize("change", [1.0e-6, 300e-9])
+def test_two_tone_gains_refuse_a_record_too_short(tmp_path, change):
+    time = uneven_time(1.3e-6, points=260000)
+    two_tone_record(tmp_path / "run.txt", time, 700e-9, 1.8e9, 5e6, first=0.002, last=0.1)
     with pytest.raises(measure.MeasureError):
-        measure.two_tone_gains(tmp_path / "run.txt", f_lo, f_if, image_start=1.0e-6)
+        measure.two_tone_gains(tmp_path / "run.txt", 1.8e9, 5e6, wanted_start=change)
+
+
+def test_two_tone_gains_refuse_a_truncated_run(tmp_path):
+    time = uneven_time(0.9e-6, points=180000)
+    two_tone_record(tmp_path / "run.txt", time, measure.WANTED_START, 1.8e9, F_IF, first=0.001, last=0.1)
     with pytest.raises(measure.MeasureError):
-        measure.two_tone_gains(tmp_path / "run.txt", f_lo, f_if, image_start=300e-9)
+        measure.two_tone_gains(tmp_path / "run.txt", 1.8e9, F_IF)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_gains(tmp_path / "absent.txt", 1.8e9, F_IF)
 
 
 def test_read_table_fails_on_bad_files(tmp_path):
