@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from porphase import bench  # noqa: E402
+from porphase import bench, trim  # noqa: E402
 
 # LOOP TABLE
 # Each break moves the listed devices' terminals from the net to net_break, and the probe sits between
@@ -158,7 +158,14 @@ def instance(cell, loop, renamed, extra_nodes):
     return f"x{LABELS[cell]} {' '.join(PORT_NODES[cell])} {cell}\n"
 
 
-def environment(cells, loop, renamed, extra_nodes):
+def select_pins(code):
+    """The combiner's one-hot select pins for a trim code, as the trim decoder drives them."""
+    if code not in trim.CODES:
+        raise BenchError(f"trim code {code} is outside {trim.CODES[0]} to {trim.CODES[-1]}")
+    return " ".join("vdd" if index == code else "0" for index in trim.CODES)
+
+
+def environment(cells, loop, renamed, extra_nodes, code):
     """Top level around the cell under test: every block that the loop passes through, with its loads."""
     empty = [cell for cell in NETWORK if not has_content(cells.get(cell, ([], []))[1])]
     if empty:
@@ -172,7 +179,7 @@ def environment(cells, loop, renamed, extra_nodes):
     text += "lext lx lx_loss 10n\nrext lx_loss 0 5.65\n"
     # Every switch is off: AC analysis cannot commutate them, and the arms then see only R_H and C_H.
     text += "xswitch 0 lx 0 0 0 0 a1 a2 a3 a4 vcm switch_bank\n"
-    text += "xcombiner 0 a1 a2 a3 a4 vcm vg_p vg_n out_p out_n 0 0 0 vdd 0 0 0 0 combiner\n"
+    text += f"xcombiner 0 a1 a2 a3 a4 vcm vg_p vg_n out_p out_n {select_pins(code)} combiner\n"
     return text
 
 
@@ -186,7 +193,7 @@ def kit_inverter(cells):
     return found[0] + "\n"
 
 
-def write_deck(loop, cells, header, netlist, folder):
+def write_deck(loop, cells, header, netlist, folder, code):
     renamed, _, extra, text = broken_copy(loop.cell, cells, loop.nets, loop.devices)
     text = kit_inverter(cells) + text
     nodes = break_nodes(loop, cells)
@@ -208,7 +215,7 @@ def write_deck(loop, cells, header, netlist, folder):
 .include "{header}"
 .include "{netlist}"
 {text}
-{environment(cells, loop, renamed, extra_nodes)}
+{environment(cells, loop, renamed, extra_nodes, code)}
 {chr(10).join(probes)}
 {{nodeset}}
 .control
@@ -359,8 +366,8 @@ def worst(margins):
 
 # RUN
 
-def measure(loop, cells, header, netlist, folder):
-    deck = write_deck(loop, cells, header, netlist, folder)
+def measure(loop, cells, header, netlist, folder, code):
+    deck = write_deck(loop, cells, header, netlist, folder, code)
     try:
         bench.run(folder, f"{loop.figure}_settle", settle_deck(deck), minutes=10)
         guess = nodeset_lines(final_voltages(Path(folder) / "settle.txt"))
@@ -386,11 +393,18 @@ def main():
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
+    # The code is matched by supply and temperature, as the decks' trim pins match it.
+    try:
+        code = trim.code_at(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError, trim.TrimError) as error:
+        print(f"error: no shipped trim code for the corner: {error}", file=sys.stderr)
+        return 2
+    print(f"trim_code = {code}")
     cells = subcircuits(Path(netlist).read_text())
     margins, failed = {}, []
     for loop in LOOPS:
         try:
-            value = measure(loop, cells, header, netlist, folder)
+            value = measure(loop, cells, header, netlist, folder, code)
         except (BenchError, OSError) as error:
             failed.append(f"{loop.figure}: {error}")
             continue

@@ -10,6 +10,11 @@ vsource_en_b en_in_b 0 pulse({vdd} 0 2n 0.2n 0.2n 1u 2u)
 xenable_a en_in_a 0 0 vdd vdd bias_en_a sky130_fd_sc_hd__inv_2
 xenable_b en_in_b 0 0 vdd vdd bias_en_b sky130_fd_sc_hd__inv_2
 
+* TRIM
+* The corner's shipped code from the trim table, through the trim decoder, sets R1 in both copies.
+.include trim_pins.spice
+xdecoder vdd 0 trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim_decoder
+
 * DISCHARGED START
 iref_a vdd iref_a 20u
 xbias_a vdd 0 iref_a bias_en_a ib_gm_a ib_ota_a vcm_a bias
@@ -18,7 +23,7 @@ rsource_a rf_a 0 {r_source}
 lext_a lx_a lx_loss_a 10n
 rext_a lx_loss_a 0 5.65
 xswitch_a 0 lx_a 0 0 0 0 a1_a a2_a a3_a a4_a vcm_a switch_bank
-xcombiner_a 0 a1_a a2_a a3_a a4_a vcm_a vg_p_a vg_n_a out_p_a out_n_a 0 0 0 vdd 0 0 0 0 combiner
+xcombiner_a 0 a1_a a2_a a3_a a4_a vcm_a vg_p_a vg_n_a out_p_a out_n_a sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 combiner
 xota_a vdd 0 vg_p_a vg_n_a out_p_a out_n_a vcm_a ib_ota_a bias_en_a ota
 cload_p_a out_p_a 0 {c_load}
 cload_n_a out_n_a 0 {c_load}
@@ -31,7 +36,7 @@ rsource_b rf_b 0 {r_source}
 lext_b lx_b lx_loss_b 10n
 rext_b lx_loss_b 0 5.65
 xswitch_b 0 lx_b 0 0 0 0 a1_b a2_b a3_b a4_b vcm_b switch_bank
-xcombiner_b 0 a1_b a2_b a3_b a4_b vcm_b vg_p_b vg_n_b out_p_b out_n_b 0 0 0 vdd 0 0 0 0 combiner
+xcombiner_b 0 a1_b a2_b a3_b a4_b vcm_b vg_p_b vg_n_b out_p_b out_n_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 combiner
 xota_b vdd 0 vg_p_b vg_n_b out_p_b out_n_b vcm_b ib_ota_b bias_en_b ota
 cload_p_b out_p_b 0 {c_load}
 cload_n_b out_n_b 0 {c_load}
@@ -42,10 +47,14 @@ cload_n_b out_n_b 0 {c_load}
 
 .control
 * The bias currents are read as the drain currents of the diodes that take them.
-save v(vdd) v(bias_en_a) v(bias_en_b) v(xbias_a.vbp) v(xbias_a.n1) v(xbias_b.vbp) v(xbias_b.n1) v(vcm_a) v(vcm_b) v(out_p_a) v(out_n_a) v(out_p_b) v(out_n_b)
+save v(trim_code) v(vdd) v(bias_en_a) v(bias_en_b) v(xbias_a.vbp) v(xbias_a.n1) v(xbias_b.vbp) v(xbias_b.n1) v(vcm_a) v(vcm_b) v(out_p_a) v(out_n_a) v(out_p_b) v(out_n_b)
 + @m.xgm_a.xmref.msky130_fd_pr__nfet_01v8[id] @m.xgm_b.xmref.msky130_fd_pr__nfet_01v8[id]
 + @m.xota_a.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] @m.xota_b.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1n 350n
+meas tran trim_code find v(trim_code) at=1n
+if trim_code lt 0
+  echo "error: the trim table has no code for this supply and temperature"
+end
 let igm_a = @m.xgm_a.xmref.msky130_fd_pr__nfet_01v8[id]
 let igm_b = @m.xgm_b.xmref.msky130_fd_pr__nfet_01v8[id]
 let iota_a = @m.xota_a.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -52,6 +52,15 @@ def shipped_code(corner, table=None):
     return table[corner][2]
 
 
+def code_at(vdd, temp, table=None):
+    """The code of the table's corner at this supply and temperature, matched as the benches' trim pins match it."""
+    table = read_table() if table is None else table
+    for corner_vdd, corner_temp, code in table.values():
+        if abs(vdd - corner_vdd) < 5e-3 and abs(temp - corner_temp) < 0.5:
+            return code
+    raise TrimError(f"the trim table has no corner at {vdd:g} V and {temp:g} C")
+
+
 def spice_lines(table):
     """Behavioural sources that set the trim pins from the corner's supply and temperature.
 

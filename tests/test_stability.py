@@ -194,3 +194,22 @@ def test_settle_deck_ramps_both_supplies():
     assert "ac dec" not in settled and stability.SETTLE in settled and "{nodeset}" not in settled
     with pytest.raises(stability.BenchError):
         stability.settle_deck("t\nvsup vdd 0 1.8\n.control\n.endc\n")
+
+
+def test_select_pins_follow_the_code():
+    assert stability.select_pins(3) == "0 0 0 vdd 0 0 0 0"
+    assert stability.select_pins(1) == "0 vdd 0 0 0 0 0 0"
+    assert stability.select_pins(6) == "0 0 0 0 0 0 vdd 0"
+    for code in (-1, 8):
+        with pytest.raises(stability.BenchError):
+            stability.select_pins(code)
+
+
+def test_environment_applies_the_code_given():
+    cells = {cell: (["vdd"], ["m1 a b c d nfet"]) for cell in stability.NETWORK}
+    loop = stability.LOOPS[0]
+    text = stability.environment(cells, loop, "ota_break", [], 1)
+    assert "out_p out_n 0 vdd 0 0 0 0 0 0 combiner" in text
+    assert "out_p out_n 0 0 0 vdd 0 0 0 0 combiner" not in text
+    with pytest.raises(stability.BenchError):
+        stability.environment({}, loop, "ota_break", [], 1)

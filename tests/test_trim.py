@@ -26,6 +26,16 @@ def test_unknown_corner_fails():
         trim.shipped_code("nokit_corner", trim.read_table(CASES / "two_corners.csv"))
 
 
+def test_code_at_matches_supply_and_temperature():
+    table = trim.read_table(CASES / "two_corners.csv")
+    assert trim.code_at(1.62, -40, table) == 5
+    assert trim.code_at(1.62, 125, table) == 0
+    assert trim.code_at(1.621, -40.2, table) == 5
+    for vdd, temp in ((1.8, 27), (1.62, 27), (1.8, -40)):
+        with pytest.raises(trim.TrimError):
+            trim.code_at(vdd, temp, table)
+
+
 def test_applied_code_must_be_one_whole_code():
     assert trim.applied_code([5.0, 5.0, 5.0004]) == 5
     for samples in ([], [5.0, 4.0], [2.5, 2.5], [-1.0], [8.0]):
