@@ -19,9 +19,21 @@ digit, and the next sign-off run (commit 12a4e6b) took 32.4 minutes.
 ## Timestep too small at ss_cold
 
 In the datasheet's IF sweep, two of the seven ss_cold runs (5 and 12.5 MHz, 1.31 and 0.97 us long) stopped with
-"timestep too small" at node lo_p, at 785 and 721 ns, under KLU. Both ran through with Sparse, with figures in
-line with their neighbours. Every run of the sign-off configuration ran through with KLU at every corner (run of
-commit 12a4e6b), and ngspice repeats a run exactly, so they will keep doing so while the decks and cells stay as
-they are. We kept KLU because Sparse would put CI back at 43 minutes. A whole-circuit run that stops this way after a change
-must go back to Sparse (`.options sparse` after the fixture), and the sweep's own stopped points were run with
-Sparse.
+"timestep too small" at node lo_p, at 785 and 721 ns, under KLU. Both ran through with Sparse, and the sweep's
+stopped points were run with Sparse. Every run of the sign-off configuration ran through with KLU at every
+corner (run of commit 12a4e6b).
+
+Cause: we repeated the 5 MHz run with the LO, clk_seq and receiver nodes saved. It stopped at 785.556 ns, which is
+an LO edge (1414 LO periods) and so a breakpoint of the LO pulse sources. The last steps before it were 20 ps
+long (the maximum step) and ended 5.5e-18 s short of the breakpoint. ngspice took that sliver as a step, then could
+not converge at lo_p from the breakpoint at any step down to its minimum of 2e-22 s. The 20 ps steps are unrelated
+to the LO period, so whether a run meets such a sliver depends on its whole step history, which the IF changes. The
+same run stopped at the same point with `.options minbreak=1e-14`. With `method=gear` it ran through but took
+800 s.
+
+Fix: the fixture's LO is a smooth function of time, vdd/2 (1 -+ tanh(8 cos(2 pi f_lo t))) from 50 ohm, whose edges
+take 24 ps from 10% to 90% as the 30 ps ramps did. A behavioural source sets no breakpoints, so the LO puts none
+in the run. The 5 MHz run then went through at ss_cold in 502 s. The function run at tt took 340 s against 397 s
+before, with a gain of 23.586 dB against 23.537 dB and a wake-up of 225 ns against 205 ns (the LO's phase
+against clk_seq moved by a quarter LO period). The re-enable deck keeps its own pulse-source LO under KLU and has
+run through at every corner.
