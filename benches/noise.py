@@ -13,7 +13,7 @@ BAND = 1e6  # each .noise run integrates over a 1 MHz band centred on its freque
 # The clocked part cannot be run by .noise, so the circuit is taken in two time-invariant states: the RF part with
 # switch 1 held on at its on-resistance, and the baseband with every switch off, where the arms see only C_x and
 # the tank behind it at f_IF. Both sideband gains that join them come from a short transient of the whole circuit
-# at the corner's shipped trim code, the wanted tone first and then the image.
+# at the corner's shipped trim code, the image first and then the wanted tone.
 LINEAR_DECK = """noise: {what}
 .include {header}
 .include {netlist}
