@@ -205,6 +205,150 @@ that covers it.
        corner over eight checked enables.
      - ``reenable`` (``reenable_phase_order``)
 
+Review of the signed-off circuit
+--------------------------------
+
+A review of the signed-off circuit (netlists, layout scripts, benches, model and RTL, with added runs) found cases
+21 to 33, and a review of the plan for the blockers work found cases 34 to 38. Figures named "README" are those
+of the sign-off run in the README's results table; the others name their runs. The layout cases belong to the
+next drawing work and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The model's out-of-band IIP3 (+3.6 dBm at tt) was the transconductor's in-band short-circuit intercept. The
+       whole circuit gave -17.0 dBm at tt with tones at 960 and 1010 MHz (hand run), because the OTA's open-loop
+       gain is only about 6 at the 60 MHz beat and its input pair saw 41 and 37 mV at -36 dBm a tone.
+     - serious
+     - The intercept is measured on the transistors (case 37). C_F = 2 pF across each R_F, in the OTA, puts a
+       pole near 13 MHz on the summer. The OTA's currents are scaled by 1.5 for more gain at the beats and less
+       input noise, with xcin for its margin, and R_F is 15% higher to return the noise figure. The pair's error
+       voltage at the beats falls to about 9 and 7 mV. The intercept is -4.1 dBm at tt and ff_hot but
+       -10.4 dBm at ss_cold and -7.5 dBm at ss_hot (README), where the mixer switches set it; three attempts are
+       recorded in ``doc/attempts/oob_iip3.md``.
+     - ``model`` (``oob_iip3_transistors``, ``im3_slope``, ``oob_iip3_model_error``); the stretch row stays unmet
+       at the slow corners
+   * - 22
+     - The switch on-resistance row passes only on a capacitance-only extraction; with wire and contact
+       resistance it reads 30.2 to 31.7 ohm at ss_hot.
+     - serious
+     - Belongs to the drawing work that repairs the switch bank. Not built yet.
+     - not built: the switch bank's configuration with ``parasitics = "rc"``
+   * - 23
+     - The transconductor's error-amplifier tail was in triode at every corner and several bias devices kept 58
+       to 90 mV of saturation margin; vcm read 0.495 V at ss_cold.
+     - serious
+     - The error amplifier's tail and diode are svt at L 0.5 um and about 1 uA/um with one ib_gm, its pair lvt
+       over a W/L 2 mirror, and the ib_gm diode twice as wide. In the bias block the cascodes are wider with a
+       16 kohm drop, xmq sinks straight from vcm, and the vcm buffer has a 1.75x mirror. The least margin is
+       120 mV or more and vcm 0.527 V or more at every corner (README).
+     - ``op_margin`` (``op_margin``, ``vcm_level``), ``transconductor``, ``stability``, ``startup``
+   * - 24
+     - irr and irr_mismatch fitted the image in the last 400 ns, so a circuit that stopped would read a high
+       rejection.
+     - moderate
+     - Every two-tone run puts the image first and the wanted tone last in the same 1 us transient, and rows hold
+       that run's wanted gain at 15 dB. The fit refuses a record whose pin does not hold the expected tone.
+     - ``irr`` (``irr_wanted_gain``), ``irr_mismatch`` (``irr_mismatch_wanted_gain``); measure tests
+   * - 25
+     - compression printed p1db_reached with no row, and its reference window lay before READY.
+     - moderate
+     - A row holds p1db_reached at 1. The reference is fitted from 345 to 445 ns after en, after READY, and
+       refused if it starts earlier; the steps are 165 ns, so the run keeps its length.
+     - ``compression`` (``compression_reached``); measure tests
+   * - 26
+     - The OTA's first-stage common-mode loop and the gm bias loop were printed with no row, and stability and
+       start-up hard-wired code 3.
+     - minor
+     - Rows hold both peak loop gains at 0.8 or less. Both benches take the corner's shipped code.
+     - ``stability`` (``ota_first_cm_loop``, ``gm_bias_loop``), ``startup``
+   * - 27
+     - C_H, Cx and the tank capacitor take the generator's full metal-4 top plate, which Magic counts as wiring
+       capacitance.
+     - moderate
+     - Belongs to the next drawing work. Not built yet.
+     - not built
+   * - 28
+     - The four R1 strings, and R_S and R_F, stand side by side, so a linear gradient becomes image leakage.
+     - moderate
+     - Belongs to the next drawing work. Not built yet; the README and datasheet say what is drawn.
+     - not built
+   * - 29
+     - Switch gates fed through one narrow line and via, long guard-ring straps, R_F far from a substrate tie,
+       pins inside the cells, a1 to a4 in opposite orders in the two blocks.
+     - moderate
+     - Belongs to the next drawing work. Not built yet.
+     - not built
+   * - 30
+     - The model bench's measurement code had no tests, and the combiner entered the model as one gain at f_IF.
+     - moderate
+     - The combiner enters from R1 at the code, C1, R_S, R_F and C_F, each simulated alone at the corner, and the
+       OTA as a four-terminal admittance over frequency. The parser, the cubic fit, the RF network, the level
+       fits and the two-tone figures have known-answer tests.
+     - ``model`` (``model_agreement``); ``tests/test_model_bench.py``
+   * - 31
+     - A corrupted power-up state could raise sw_en with div_rst released, and all ones raised ready; the
+       testbench tried four states and checked ready only.
+     - moderate
+     - The synchroniser and the stages form one register. A state that no wake-up passes through holds every
+       output off and is cleared at the next edge. A state that a wake-up passes through carries on from there,
+       which no logic can tell apart, so en must be low while vdd ramps. Every one of the 65536 power-up states
+       is tried in Icarus with every output checked.
+     - ``logic`` (``logic_failures``, ``logic_power_up_states``); pytest with the old decode
+   * - 32
+     - The flow's early derate read 4.99994% and passed the 5% row by rounding; the libraries' range and the
+       single extraction were not stated.
+     - minor
+     - 5.1% is applied early and late and printed cut to five places (5.10001%). The bench and the datasheet
+       state one nominal extraction and the libraries' end at 100 C and 1.95 V.
+     - ``flow`` (``flow_derate``); ``tests/test_flow_reports.py``
+   * - 33
+     - At ss_cold the whole-circuit transient stopped under KLU at IFs away from 10 MHz: a step ended a few
+       attoseconds short of an LO pulse breakpoint.
+     - moderate
+     - The fixture's LO is a smooth function of time (tanh of a cosine, 24 ps edges), which sets no breakpoints.
+     - ``if_response`` at ss_cold from 5 to 15 MHz, nine IFs, all run through (hand run)
+   * - 34
+     - A fit resampled at 64 points an IF period reads the 1910 MHz term on every arm as 10 MHz.
+     - serious
+     - The two-tone fit integrates the simulator's waveform on a 10 ps grid, on which nothing below 50 GHz
+       folds onto the IF.
+     - ``tests/test_intercept.py`` (a 1910 MHz term 20 dB above the IM3 moves it by under 1%)
+   * - 35
+     - The plan put the intercept on the OTA's output swing; it is set by the pair's error voltage
+       v_out / A(jw) at the beats.
+     - serious
+     - The model applies the OTA's cubic term, from a block run at the beats, to its own error voltage, and
+       the bench prints the error voltage at both beats from the transistors. The two agreed within 6% at
+       every corner in the hand runs of the shipped design.
+     - ``model`` (``ota_error_60_level1_mv``, ``model_ota_error_60_mv``)
+   * - 36
+     - The poles were budgeted against the gain margin, not the noise figure at ff_hot.
+     - serious
+     - The OTA's currents were scaled by 1.5 and R_F raised by 15% with C_F, so the noise figure at ff_hot is
+       lower than before C_F (README). The arm pole was tried last and left, since it lowered the intercept
+       (``doc/attempts/oob_iip3.md``).
+     - ``noise`` at tt, ss_hot and ff_hot
+   * - 37
+     - A separate two-tone bench and added irr windows would take the CI run past its budget.
+     - serious
+     - The blockers share the model bench's whole-circuit transient: both levels from en, then the wanted tone,
+       800 ns in all. The irr runs keep their length with the image first.
+     - ``model``; the README's run-time table
+   * - 38
+     - C_F could not go into the drawn combiner, whose script takes only arm-to-summing-node capacitors.
+     - serious
+     - C_F is in the OTA cell, in_p to out_n and in_n to out_p; the model takes it as an element of the
+       feedback.
+     - ``model``, ``stability`` (the differential loop closes through C_F)
+
 Minor points of the first-cut review:
 
 - Power-down takes the 20 uA of iref to vss. The power-down bench prints the current into vdd alone
@@ -214,6 +358,14 @@ Minor points of the first-cut review:
   left, since vcm may lie anywhere from 0.5 to 0.75 V.
 - xmq, xmref, xmpf, xmota and xmc1b kept 71 to 78 mV of saturation margin at ff_hot. They were not resized.
 - The tank's loaded Q is near 1, so no figure relies on its selectivity until the model quantifies it.
+
+Minor points of the review of the signed-off circuit:
+
+- Power-down sank iref's 20 uA to vss. The iref pin is now fed through a pfet switch that opens in power-down,
+  and the benches' reference is a kit pfet mirror on its own rail (40 pA into the pin at ff_hot in the
+  power-down run).
+- The combiner's comment gave R_F and |R_S + R1/(1 + j)| wrongly; it now gives 6.1 and 2.87 kohm at tt.
+- The README said the mismatch study ran 16 samples where 8 ran; it now says what ran.
 
 Cases worked through that hold: the Johnson loop keeps its phase order from any of its four states, so
 releasing div_rst at any LO phase cannot flip the sideband; en low as an asynchronous clear meets recovery,

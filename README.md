@@ -75,11 +75,15 @@ Notes on the figures:
 - The noise figure is an estimate from `.noise`, since ngspice has no periodic noise analysis and its devices
   are silent in transient. The RF part is taken with switch 1 held on at its on-resistance, the baseband with
   every switch off. Both sideband gains come from one transient of the whole circuit whose tone moves from the
-  wanted sideband to the image, at the corner's shipped code, and the double-sideband factor is
+  image to the wanted sideband, at the corner's shipped code, and the double-sideband factor is
   F = N_out / (k T0 B (G_usb + G_lsb)). The source resistor is held at 290 K. The bench also prints the
   single-sideband figure and the image gain.
-- powerdown_current is the current into vdd alone. The 20 uA of iref, which the macro takes to vss in
-  power-down, comes from the reference's own rail; `idd_with_iref_ua` of the same run gives the total.
+- powerdown_current is the current into vdd. The iref pin is open in power-down, and `reference_ua` of the same
+  run gives the current the reference delivers into it.
+- irr and irr_mismatch hold the wanted gain of their own tone runs at 15 dB, and compression holds that its sweep
+  reached 1 dB of compression, with its reference fitted after READY.
+- The out-of-band intercept rows come from the model bench's whole-circuit transient: two tones 50 and 100 MHz
+  above the wanted 910 MHz at -36 dBm and then -30 dBm each, fitted on a 10 ps grid over one IF period.
 - Wake-up is timed to the centre of the first one-period sine fit that lies within 1 dB of the final amplitude,
   with every later one; the fits step by 5 ns.
 - image_rejection at ss_hot uses code 0, an end of the trim range.
@@ -92,30 +96,23 @@ Rows still open are listed with their reason in `signoff/pending`.
 The behavioural model (`porphase/model.py`) computes the transfer impedance from the closed-form
 harmonic-transfer solution of "Analysis of a Current-Driven Passive Frequency Mixer Taking into Account the
 Resonant Circuit of the Input Impedance" (Tran and Korotkov, section II, appendix and section III). Its tests
-compare it with an independent conversion-matrix solution of the paper's example. The `model` bench takes every
-parameter from block runs at the corner (gm at rf_in, the shunt at lx with the tank, the coupling and switch-node
-capacitance, the switch on-resistance, R_H and C_H of each arm, the combiner with the OTA at the shipped code) and
-compares the model's gain with its own 400 ns transient of the whole circuit. model_agreement and oob_iip3 are the
-only figures from the model, and oob_iip3 refers the transconductor's measured cubic term to the input; the
-transconductor's output-side nonlinearity is not in it.
+compare it with an independent conversion-matrix solution of the paper's example. The baseband behind the arms is
+a nodal solution of the polyphase stage, the summer and the OTA at each frequency.
 
-The table below comes from the `model` runs of the same sign-off run as the results table.
+The `model` bench takes every parameter from block runs at the corner: gm at rf_in, the shunt at lx with the
+tank, the coupling and switch-node capacitance, the switch on-resistance, R_H and C_H of each arm, the combiner's
+elements (R1 at the shipped code, C1, R_S, R_F) and C_F from their own device lines, and the OTA as a
+four-terminal admittance at the IF and at the two beats. It compares the model's gain with its own transient of
+the whole circuit, which also carries the two blockers. The model's out-of-band IIP3 adds, in phase, three
+third-order terms, each from a block run: the transconductor's input side, its output side on the lx swing that
+the switch network gives at the blocker frequencies, and the OTA's own term applied to its error voltage at the
+60 and 110 MHz beats. model_agreement, oob_iip3 and oob_iip3_model_error are the figures from the model. The
+mixer switches' own nonlinearity is not in it, and it sets the intercept at the slow corners, so the model reads
+high there and oob_iip3_model_error is open (`doc/attempts/oob_iip3_model_error.md`).
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| transconductor gm, mS | 54.4 | 54.7 | 47.3 | 52.7 |
-| switch on-resistance, ohm | 10.8 | 19.4 | 22.9 | 11.5 |
-| arm R_H, ohm | 999 | 1101 | 1198 | 905 |
-| arm C_H, pF | 5.47 | 6.08 | 6.09 | 4.88 |
-| combiner and OTA gain, dB | 14.43 | 15.86 | 16.39 | 12.75 |
-| model gain, dB | 23.45 | 25.08 | 24.66 | 21.09 |
-| transistor gain (model bench), dB | 23.54 | 25.47 | 24.96 | 21.11 |
-| gain_error_db | 0.09 | 0.38 | 0.30 | 0.02 |
-| oob_iip3_dbm (model, stretch) | 3.60 | 3.50 | 6.02 | 3.28 |
+MODEL_TABLE
 
-The sequencer's self-checking testbench made 34811 checks with 0 failures, and the reset test found 0 unknown
-outputs. The OpenROAD flow routed the sequencer with 0 violations; the worst setup slack is 6.04 ns (slow) and the
-worst hold slack 0.144 ns (fast), both with a 5% derate early and late.
+LOGIC_TEXT
 
 ### Run time
 

@@ -60,15 +60,15 @@ at 0 V by the external inductor and is coupled to the transconductor and to the 
 | IF load capacitance per pin | | | 1 | pF |
 | external inductor at lx | | 10 nH, Q 10 | | |
 
-Every figure below was simulated with these conditions. The LO and clk_seq were driven from 50 ohm with 30 ps and
-100 ps edges. The plots are drawn by `scripts/datasheet_plots.py` from the sign-off run that made the results
+Every figure below was simulated with these conditions. The LO was driven from 50 ohm as a smooth waveform with
+24 ps edges (10% to 90%), and clk_seq from 50 ohm with 100 ps edges. The plots are drawn by `scripts/datasheet_plots.py` from the sign-off run that made the results
 table, except the IF sweep, whose run is named beside it.
 
 ## Power-down and wake-up
 
 With en low the sequencer holds bias_en, lo_en and sw_en low and div_rst high. Every bias gate is pulled to its
-rail, the LO phases are held low, so every switch is off, and iref is taken to vss inside the macro. The LO and
-clk_seq may keep running.
+rail, the LO phases are held low, so every switch is off, and the iref pin is opened, so the reference's own
+compliance takes it to its rail. The LO and clk_seq may keep running.
 
 en is synchronised to clk_seq by two flip-flops. The sequence then runs in clk_seq cycles:
 
@@ -80,7 +80,9 @@ en is synchronised to clk_seq by two flip-flops. The sequence then runs in clk_s
 | 14 | ready rises |
 
 At 50 MHz ready rises 300 to 320 ns after en. en low clears every output at once, and the next enable runs the
-same sequence with the same phase order, so the wanted sideband never flips. en must be low while vdd ramps up.
+same sequence with the same phase order, so the wanted sideband never flips. en must be low while vdd ramps up:
+a power-up state that the sequence itself passes through carries on from that point, and every other state holds
+each output off until the sequence runs from its start.
 
 ![Wake-up at tt](wakeup.png)
 
@@ -149,8 +151,10 @@ Figures from `.ci/run` (`signoff run signoff/porphase.toml`) in a fresh clone of
   every switch off. Both sideband gains come from a transient of the whole circuit at the shipped code, and the
   double-sideband factor is F = N_out / (k T0 B (G_usb + G_lsb)) with the source resistor at 290 K. The
   specification holds it at tt and the hot corners only, so ss_cold was not simulated.
-- The power-down current is the current into vdd with the LO and clk_seq running. The 20 uA of iref, which the
-  macro takes to vss in power-down, comes from the reference's own supply and is not included.
+- The power-down current is the current into vdd with the LO and clk_seq running. The iref pin is open in
+  power-down; the power-down run also prints the current the reference delivers into it.
+- irr and irr_mismatch hold the wanted gain of their own tone runs at 15 dB, and the compression sweep must reach
+  1 dB of compression, with its reference fitted after READY.
 - Wake-up is timed from en to the centre of the first one-period sine fit of the IF that lies within 1 dB of the
   final amplitude, with every later fit.
 
@@ -176,30 +180,34 @@ six stopped points named after `--failed`.
 
 ![Noise contributions](noise.png)
 
+## Out-of-band intercept
+
+Two tones 50 and 100 MHz above the wanted 910 MHz (960 and 1010 MHz) give a third-order product on the wanted
+channel. The model bench's own transient of the whole circuit applies them from the 50 ohm source at -36 dBm and
+then -30 dBm each, after wake-up and before the wanted tone, and fits the IM3 at the 10 MHz IF on a 10 ps grid.
+The input intercept is taken at the lower level, as available power of the source.
+
+INTERCEPT_TABLE
+
+The specification's stretch row asks for -5 dBm. It is met on the transistors at tt and ff_hot only. A
+capacitor C_F across each feedback resistor and a wider OTA first stage took the OTA's share down by some 35 dB,
+and what remains is set ahead of the baseband, by the mixer switches, whose gate overdrive is lowest at the slow
+corners. The model leaves the switches out and reads 2 to 10 dB high, so the stretch row is not met.
+
 ## Model
 
 The behavioural model (`porphase/model.py`) computes the transfer impedance from the closed-form
 harmonic-transfer solution of a current-driven N-path mixer with an RLC input network ("Analysis of a
 Current-Driven Passive Frequency Mixer Taking into Account the Resonant Circuit of the Input Impedance", Tran and
-Korotkov, sections II and III and the appendix). The `model` bench takes every parameter from block runs at the
-corner (the transconductor's gm, the shunt at lx with the off-chip tank, the coupling and switch-node
-capacitance, the switch on-resistance, R_H and C_H of each arm, the combiner with the OTA at the shipped code) and
-compares the model's gain with its own 400 ns transient of the whole circuit. Only model_agreement and oob_iip3
-come from the model.
+Korotkov, sections II and III and the appendix), with the baseband solved node by node behind the arms. The
+`model` bench takes every parameter from block runs at the corner (the transconductor's gm, the shunt at lx with
+the off-chip tank, the coupling and switch-node capacitance, the switch on-resistance, R_H and C_H of each arm,
+R1 at the shipped code, C1, R_S, R_F and C_F, and the OTA's admittance at the IF and the beats) and compares the
+model's gain with its own transient of the whole circuit. Its out-of-band IIP3 holds the transconductor's input-
+and output-side cubic terms and the OTA's cubic term on its error voltage, each from a block run, added in phase.
+Only model_agreement, oob_iip3 and oob_iip3_model_error come from the model.
 
-The figures below come from the `model` runs of the sign-off run that made the results table.
-
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| transconductor gm, mS | 54.4 | 54.7 | 47.3 | 52.7 |
-| switch on-resistance, ohm | 10.8 | 19.4 | 22.9 | 11.5 |
-| arm R_H, ohm | 999 | 1101 | 1198 | 905 |
-| arm C_H, pF | 5.47 | 6.08 | 6.09 | 4.88 |
-| combiner and OTA gain, dB | 14.43 | 15.86 | 16.39 | 12.75 |
-| model gain, dB | 23.45 | 25.08 | 24.66 | 21.09 |
-| transistor gain (model bench), dB | 23.54 | 25.47 | 24.96 | 21.11 |
-| gain_error_db | 0.09 | 0.38 | 0.30 | 0.02 |
-| oob_iip3_dbm (model, stretch) | 3.60 | 3.50 | 6.02 | 3.28 |
+MODEL_TABLE
 
 ![Model against transistors](model.png)
 
@@ -223,8 +231,8 @@ a configuration of its own (`signoff/switch_bank.toml` and `signoff/combiner.tom
 
 ## Limitations
 
-Every row of the specification is met at every corner in the sign-off run of the results table, and none is
-pending. The following limits of what was simulated remain.
+Every binding row of the specification is met at every corner in the sign-off run of the results table. The
+following limits of what was simulated remain.
 
 - The noise figure is an estimate from `.noise` with the switches frozen, not a periodic noise analysis. Noise
   folded from LO harmonics other than the fundamental is not in it.
@@ -238,9 +246,12 @@ pending. The following limits of what was simulated remain.
   against the 35 dB stretch row). The LO generator's quadrature error and duty were not run over mismatch.
 - The input compression point at ss_cold is -21.2 dBm. It meets the -25 dBm row, but not the -22 dBm that the
   design aimed at.
-- Out-of-band IIP3 (tones at 50 and 100 MHz offset) comes from the model only, with the transconductor's cubic
-  term from a block run referred to the input. The nonlinearity of the transconductor's output and of the
-  switches is not in it.
+- The out-of-band IIP3 on the transistors misses the -5 dBm stretch row at ss_cold and ss_hot, and the model,
+  which leaves out the mixer switches' nonlinearity, reads 2 to 10 dB above the transistors. The project row
+  oob_iip3_model_error is open in `signoff/pending`; three attempts at each are recorded in `doc/attempts/`.
+- The sequencer is timed with the kit's standard-cell Liberty corners, which end at 100 C and 1.95 V, short of
+  the macro's 125 C and 1.98 V, so its timing at the hot and high-supply ends of the range is not covered by a
+  library. Both flow corners are timed on one nominal extraction.
 - The tank's loaded Q is near 1, so the macro gives no RF selectivity of its own.
 - Only the switch bank and the combiner are drawn. The transconductor, LO generator, OTA, bias and trim decoder
   are simulated as schematics with estimated wire loads and junction areas, and the sequencer as RTL (and as kit
