@@ -13,12 +13,8 @@ vreference reference 0 {vdd}
 xreference reference iref reference_current
 
 * LO AND SEQUENCER CLOCKS
-* Complementary rail-to-rail LO from 50 ohm, each edge 24 ps from 10% to 90% (tanh of 8 cos). The LO is a smooth
-* function of time rather than a pulse, because a pulse sets four breakpoints a period, and under KLU a step that
-* stopped a few attoseconds short of one left the ss_cold runs at 'timestep too small' on lo_p.
-* clk_seq and en are logic edges from 50 ohm.
-blo_p lo_p_src 0 v={vdd/2}*(1-tanh(8*cos(2*3.14159265358979*{f_lo}*time)))
-blo_n lo_n_src 0 v={vdd/2}*(1+tanh(8*cos(2*3.14159265358979*{f_lo}*time)))
+vlo_p lo_p_src 0 pulse(0 {vdd} 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
+vlo_n lo_n_src 0 pulse({vdd} 0 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
 rlo_p lo_p_src lo_p 50
 rlo_n lo_n_src lo_n 50
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p {0.5/f_seq-100p} {1/f_seq})

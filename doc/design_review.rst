@@ -230,9 +230,9 @@ next drawing work and are not built yet.
      - The intercept is measured on the transistors (case 37). C_F = 2 pF across each R_F, in the OTA, puts a
        pole near 13 MHz on the summer. The OTA's currents are scaled by 1.5 for more gain at the beats and less
        input noise, with xcin for its margin, and R_F is 15% higher to return the noise figure. The pair's error
-       voltage at the beats falls to about 9 and 7 mV. The intercept is -4.1 dBm at tt and ff_hot but
-       -10.4 dBm at ss_cold and -7.5 dBm at ss_hot (README), where the mixer switches set it; three attempts are
-       recorded in ``doc/attempts/oob_iip3.md``.
+       voltage at the beats falls to about 9 and 7 mV. The intercept rose by about 11 dB at tt, but the mixer
+       switches then set it, lowest at the slow corners, and the -5 dBm stretch row is not met (README); three
+       attempts are recorded in ``doc/attempts/oob_iip3.md``.
      - ``model`` (``oob_iip3_transistors``, ``im3_slope``, ``oob_iip3_model_error``); the stretch row stays unmet
        at the slow corners
    * - 22
@@ -313,8 +313,10 @@ next drawing work and are not built yet.
      - At ss_cold the whole-circuit transient stopped under KLU at IFs away from 10 MHz: a step ended a few
        attoseconds short of an LO pulse breakpoint.
      - moderate
-     - The fixture's LO is a smooth function of time (tanh of a cosine, 24 ps edges), which sets no breakpoints.
-     - ``if_response`` at ss_cold from 5 to 15 MHz, nine IFs, all run through (hand run)
+     - Not repaired. A smooth LO (tanh of a cosine, 24 ps edges) sets no breakpoints and ran every IF through
+       at ss_cold, but it also changed the two-tone run at tt, so the fixture keeps its pulse LO and the IF
+       sweep reruns a stopped point with Sparse (``doc/failures/klu-solver.md``).
+     - the IF sweep of the datasheet, its stopped points named
    * - 34
      - A fit resampled at 64 points an IF period reads the 1910 MHz term on every arm as 10 MHz.
      - serious

@@ -60,8 +60,8 @@ at 0 V by the external inductor and is coupled to the transconductor and to the 
 | IF load capacitance per pin | | | 1 | pF |
 | external inductor at lx | | 10 nH, Q 10 | | |
 
-Every figure below was simulated with these conditions. The LO was driven from 50 ohm as a smooth waveform with
-24 ps edges (10% to 90%), and clk_seq from 50 ohm with 100 ps edges. The plots are drawn by `scripts/datasheet_plots.py` from the sign-off run that made the results
+Every figure below was simulated with these conditions. The LO and clk_seq were driven from 50 ohm with 30 ps and
+100 ps edges. The plots are drawn by `scripts/datasheet_plots.py` from the sign-off run that made the results
 table, except the IF sweep, whose run is named beside it.
 
 ## Power-down and wake-up

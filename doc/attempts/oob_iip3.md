@@ -4,9 +4,10 @@ The specification asks for an out-of-band IIP3 of at least -5 dBm with tones 50 
 910 MHz. We measure it on the whole circuit in the model bench's own transient (tones at 960 and 1010 MHz, -36 and
 -30 dBm each from the 50 ohm source, the IM3 at the 10 MHz IF fitted on a 10 ps grid) and report the lower level.
 Before this work the circuit gave -17.0 dBm at tt (hand run of the same transient on the signed-off circuit).
-Three attempts were made. The figures of attempts 1 and 3 come from hand runs of the model bench's transient and
-of the model bench itself outside the sign-off run; attempt 2 is the shipped design, whose figures at every
-corner are in the README's table.
+Three attempts were made, each run by hand with the model bench outside the sign-off run. The shipped design is
+attempt 2 with the transconductor's error amplifier re-biased for its saturation margins, which raised the
+transconductor's cubic term by 2.5 dB and took the tt intercept from -4.1 to -5.9 dBm (hand runs of the model
+bench at tt before and after); its figures at every corner are in the README's table.
 
 | attempt | change | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

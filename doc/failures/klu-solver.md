@@ -31,15 +31,15 @@ to the LO period, so whether a run meets such a sliver depends on its whole step
 same run stopped at the same point with `.options minbreak=1e-14`. With `method=gear` it ran through but took
 800 s.
 
-Fix: the fixture's LO is a smooth function of time, vdd/2 (1 -+ tanh(8 cos(2 pi f_lo t))) from 50 ohm, whose edges
-take 24 ps from 10% to 90% as the 30 ps ramps did. A behavioural source sets no breakpoints, so the LO puts none
-in the run. The stopped 5 MHz run then went through at ss_cold in 502 s, and the IF bench with the image first
-ran through under KLU at ss_cold at every IF we gave it: 5, 7.5, 9, 9.890, 9.945, 10.056, 11.25, 12.5 and 15 MHz
-(`signoff sim studies/datasheet.toml if_response --corner ss_cold --at f_if=...`). The other corners were not run
-over the IF.
+Tried: the fixture's LO as a smooth function of time, vdd/2 (1 -+ tanh(8 cos(2 pi f_lo t))) from 50 ohm, whose
+edges take 24 ps from 10% to 90% as the 30 ps ramps did. A behavioural source sets no breakpoints. The stopped
+5 MHz run then went through at ss_cold in 502 s, and the IF bench ran through under KLU at ss_cold at 5, 7.5, 9,
+9.890, 9.945, 10.056, 11.25, 12.5 and 15 MHz. It also moved the LO's phase against clk_seq by a quarter LO period,
+so the tt wake-up went from 205 to 225 ns, the tt image rejection from 56.1 to 53.1 dB, and, in the model bench's
+two-tone run at tt, the IM3 at -30 dBm a tone by 1.6 dB, while the window at -36 dBm held a part that did not
+grow with the tone level (IM3 slope 2.04 against 2.94 with the pulse LO, same circuit).
 
-The function run at tt took 340 s against 397 s before, with a gain of 23.586 dB against 23.537 dB and a
-wake-up of 225 ns against 205 ns (the LO's phase against clk_seq moved by a quarter LO period). At tt the irr
-run took 388 s against 477 s and read 53.1 dB of rejection against 56.1 dB, and the compression run took 597 s
-against 731 s and read -16.75 dBm against -16.61 dBm. The re-enable deck keeps its own pulse-source LO under
-KLU and has run through at every corner.
+Not fixed: the fixture keeps the pulse LO, because the intercept rows need the two-tone run that the pulse LO gives
+and there was no time to find the component in the smooth LO's run. The whole-circuit runs of the sign-off
+configuration run through under KLU at every corner; the datasheet's IF sweep reruns any stopped ss_cold point
+with Sparse, as before.
