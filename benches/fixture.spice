@@ -1,7 +1,6 @@
 * SETTINGS
-* KLU took the function run at tt from 8.6 to 6.7 minutes, with the same figures to the last printed digit. It
-* cannot place a .nodeset on a node outside its matrix, so the AC and loop decks, which use them, keep Sparse.
-.options klu
+* The default solver, Sparse. KLU took the function run at tt from 8.6 to 6.7 minutes, but at ss_cold it stopped
+* on 'timestep too small' at lo_p where a step ended a few attoseconds short of an LO edge.
 .param t_en=20n
 .param l_ext=10n r_ext={2*3.14159265*f_lo/2*l_ext/q_ext}
 
@@ -13,6 +12,7 @@ vreference reference 0 {vdd}
 xreference reference iref reference_current
 
 * LO AND SEQUENCER CLOCKS
+* Complementary rail-to-rail LO from 50 ohm with 30 ps edges; clk_seq and en as logic edges from 50 ohm.
 vlo_p lo_p_src 0 pulse(0 {vdd} 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
 vlo_n lo_n_src 0 pulse({vdd} 0 0 30p 30p {0.5/f_lo-30p} {1/f_lo})
 rlo_p lo_p_src lo_p 50

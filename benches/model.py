@@ -71,11 +71,8 @@ ac lin 1 {f_if} {f_if}
 """
 
 # COMBINER AND OTA
-# The arms are driven in the wanted sequence at f_IF, at the corner's shipped code, with the OTA in its loop.
-COMBINER_DECK = """model: combiner and OTA at f_IF
-.include {header}
-.include {netlist}
-{supply}
+# The combiner at the shipped code and the OTA in its loop, with the top cell's wire loads; each deck adds its arms.
+BASEBAND = """{supply}
 vtrim0 trim0 0 {{vdd*{bit0}}}
 vtrim1 trim1 0 {{vdd*{bit1}}}
 vtrim2 trim2 0 {{vdd*{bit2}}}
@@ -94,7 +91,13 @@ cw_if_p if_p 0 10f
 cw_if_n if_n 0 10f
 cload_p if_p 0 {{c_load}}
 cload_n if_n 0 {{c_load}}
-.control
+"""
+
+# The arms are driven in the wanted sequence at f_IF.
+COMBINER_DECK = """model: combiner and OTA at f_IF
+.include {header}
+.include {netlist}
+""" + BASEBAND + """.control
 set num_threads=1
 ac lin 1 {f_if} {f_if}
 {prints}
@@ -190,20 +193,7 @@ OTA_TERMINALS = ("in_p", "in_n", "out_p", "out_n")
 CUBIC_DECK = """model: OTA cubic term at the beats
 .include {header}
 .include {netlist}
-{supply}
-vtrim0 trim0 0 {{vdd*{bit0}}}
-vtrim1 trim1 0 {{vdd*{bit1}}}
-vtrim2 trim2 0 {{vdd*{bit2}}}
-xbias vdd 0 iref bias_en ib_gm ib_ota vcm bias
-{arms}
-xdecoder vdd 0 trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim_decoder
-xcombiner 0 a1 a2 a3 a4 vcm vg_p vg_n if_p if_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 combiner
-cw_vg_p vg_p 0 {c_in}
-cw_vg_n vg_n 0 {c_in}
-xota vdd 0 vg_p vg_n if_p if_n vcm ib_ota bias_en ota
-cout_p if_p 0 {c_out}
-cout_n if_n 0 {c_out}
-.control
+""" + BASEBAND + """.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -491,12 +481,10 @@ def ota_cubic(corner, code, arms, network, f_if):
     for k in range(PHASES):
         terms = [f"{abs(v[k])}*cos(6.283185307179586*{f}*time+{cmath.phase(v[k])})" for f, v in arms.items()]
         lines.append(f"ba{k + 1} a{k + 1} vcm v={{{' + '.join(terms)}}}")
-        lines.append(f"cw_a{k + 1} a{k + 1} 0 15f")
     bits = {f"bit{k}": (code >> k) & 1 for k in range(3)}
     stop = CUBIC_SETTLE + 1 / f_if
     bench.run(corner.folder, "ota_cubic", CUBIC_DECK.format(header=corner.header, netlist=corner.netlist, supply=SUPPLY,
-                                                             arms="\n".join(lines), c_in=C_WIRE_IN, c_out=network.c_out,
-                                                             stop=stop, **bits))
+                                                             arms="\n".join(lines), stop=stop, **bits))
     wave = measure.read_table(corner.folder / "cubic.txt", ["time", "v(if_p)", "v(if_n)", "v(vg_p)", "v(vg_n)"])
     beats = list(arms)
     window = (CUBIC_SETTLE, stop)

@@ -313,10 +313,10 @@ next drawing work and are not built yet.
      - At ss_cold the whole-circuit transient stopped under KLU at IFs away from 10 MHz: a step ended a few
        attoseconds short of an LO pulse breakpoint.
      - moderate
-     - Not repaired. A smooth LO (tanh of a cosine, 24 ps edges) sets no breakpoints and ran every IF through
-       at ss_cold, but it also changed the two-tone run at tt, so the fixture keeps its pulse LO and the IF
-       sweep reruns a stopped point with Sparse (``doc/failures/klu-solver.md``).
-     - the IF sweep of the datasheet, its stopped points named
+     - The whole-circuit runs use the default solver, Sparse, at about a quarter more run time. A smooth LO
+       (tanh of a cosine) set no breakpoints and ran every IF through under KLU, but it moved the two-tone run's
+       IM3 slope out of its row, so it was not kept (``doc/failures/klu-solver.md``).
+     - every whole-circuit bench at ss_cold in the sign-off run
    * - 34
      - A fit resampled at 64 points an IF period reads the 1910 MHz term on every arm as 10 MHz.
      - serious

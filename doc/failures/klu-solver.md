@@ -39,7 +39,10 @@ so the tt wake-up went from 205 to 225 ns, the tt image rejection from 56.1 to 5
 two-tone run at tt, the IM3 at -30 dBm a tone by 1.6 dB, while the window at -36 dBm held a part that did not
 grow with the tone level (IM3 slope 2.04 against 2.94 with the pulse LO, same circuit).
 
-Not fixed: the fixture keeps the pulse LO, because the intercept rows need the two-tone run that the pulse LO gives
-and there was no time to find the component in the smooth LO's run. The whole-circuit runs of the sign-off
-configuration run through under KLU at every corner; the datasheet's IF sweep reruns any stopped ss_cold point
-with Sparse, as before.
+With the shipped OTA the sign-off run of commit a54c256 stopped the same way at ss_cold at 10 MHz, in the function
+run at 808 ns and the model bench's run at 215 ns. A smooth LO phased like the pulse (tanh of 8 sin) ran both
+through, but its IM3 slope read 3.7 at tt and 4.4 at ss_cold against 2.9 with the pulse LO.
+
+Fix: the whole-circuit runs go back to the default solver, Sparse, with the pulse LO. Sparse ran the stopped runs
+through before, and it costs about a quarter more time in the whole-circuit transients. The re-enable deck keeps
+KLU and its own pulse LO, and has run through at every corner.
