@@ -328,8 +328,8 @@ next drawing work and are not built yet.
        v_out / A(jw) at the beats.
      - serious
      - The model applies the OTA's cubic term, from a block run at the beats, to its own error voltage, and
-       the bench prints the error voltage at both beats from the transistors. The two agreed within 6% at
-       every corner in the hand runs of the shipped design.
+       the bench prints the error voltage at both beats from the transistors. The two agree within 11% at
+       every corner (README).
      - ``model`` (``ota_error_60_level1_mv``, ``model_ota_error_60_mv``)
    * - 36
      - The poles were budgeted against the gain margin, not the noise figure at ff_hot.
