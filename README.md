@@ -170,8 +170,10 @@ four runs) shared the machine, and was then stopped.
 | logic | 1 | 0.3 | 0.3 |
 | transconductor | 4 | 0.0 | 0.0 |
 
-The spec check took 37.2 minutes of wall time and the whole `.ci/run` 38.9 minutes on 8 cores, over the 35
-minutes that CI is budgeted. The whole-circuit transients run on ngspice's default solver, Sparse, because KLU,
+The spec check took 37.2 minutes of wall time and the whole `.ci/run` 38.9 minutes on 8 cores. A second
+`.ci/run` in a fresh clone of commit e6c6183, which adds only these tables, the plots and the im3_slope row of
+`signoff/pending`, ran alone on the machine, gave the same figures and ended SIGNOFF OPEN with both open rows in
+34.2 minutes of spec check and 36.4 minutes in all, over the 35 minutes that CI is budgeted. The whole-circuit transients run on ngspice's default solver, Sparse, because KLU,
 which was about a quarter faster, stopped at ss_cold on an LO breakpoint (`doc/failures/klu-solver.md`); the
 re-enable deck keeps KLU. The model bench's transient is 800 ns, twice its length before, since it carries the two
 blocker levels.
