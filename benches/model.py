@@ -362,15 +362,19 @@ def on_resistance(corner):
 
 def polynomial(corner, f_rf):
     """g1 and g3 of the transconductor's short-circuit current against the rf_in amplitude, at f_RF."""
-    period = 1 / f_rf
-    step = POLYNOMIAL_PERIODS * period
-    levels = [level * 1e-3 for level in POLYNOMIAL_LEVELS_MV]
+    return stepped_tone(corner, "polynomial", POLYNOMIAL_DECK, POLYNOMIAL_LEVELS_MV, f_rf, "v(rf_in)", start=0)
+
+
+def stepped_tone(corner, name, deck, levels_mv, f_rf, voltage_name, **settings):
+    """Run deck with one tone at f_RF stepped through levels_mv, and fit its cubic from the i(vlx) fundamental."""
+    step = POLYNOMIAL_PERIODS / f_rf
+    levels = [level * 1e-3 for level in levels_mv]
     envelope = "+".join(f"{level}*(u(time-{i * step})-u(time-{(i + 1) * step}))" for i, level in enumerate(levels))
     tone = f"({envelope})*sin(2*3.14159265358979*{f_rf}*time)"
-    bench.run(corner.folder, "polynomial", POLYNOMIAL_DECK.format(supply=SUPPLY, header=corner.header, netlist=corner.netlist,
-                                                                   tone=tone, stop=len(levels) * step, start=0))
-    wave = measure.read_table(corner.folder / "polynomial.txt", ["time", "v(rf_in)", "i(vlx)"])
-    return fit_cubic(level_ratios(wave, "v(rf_in)", "i(vlx)", f_rf, step, len(levels)))
+    bench.run(corner.folder, name, deck.format(supply=SUPPLY, header=corner.header, netlist=corner.netlist, tone=tone,
+                                               stop=len(levels) * step, **settings))
+    wave = measure.read_table(corner.folder / f"{name}.txt", ["time", voltage_name, "i(vlx)"])
+    return fit_cubic(level_ratios(wave, voltage_name, "i(vlx)", f_rf, step, len(levels)))
 
 
 def fit_cubic(ratios):
@@ -388,11 +392,8 @@ def fit_cubic(ratios):
 
 def device_lines(text, cell, nodes, kind):
     """Device lines of a cell whose first terminals are the given nets and whose model name contains kind."""
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\s+{cell}\b", text)
-    if not body:
-        raise bench.SimulationError(f"no subcircuit {cell} in the cell text")
     found = []
-    for line in bench.logical_lines(body.group(0)):
+    for line in bench.logical_lines(subcircuit_text(text, cell)):
         words = line.split("$")[0].split()
         if len(words) > len(nodes) and words[0].lower().startswith("x") and [w.lower() for w in words[1:1 + len(nodes)]] == list(nodes):
             model_name = next((w for w in words if w.lower().startswith("sky130_fd_pr__")), "")
@@ -497,15 +498,7 @@ def ota_cubic(corner, code, arms, network, f_if):
 
 def output_polynomial(corner, f_rf):
     """Output admittance and cubic term of the transconductor at lx, at f_RF."""
-    period = 1 / f_rf
-    step = POLYNOMIAL_PERIODS * period
-    levels = [level * 1e-3 for level in OUTPUT_LEVELS_MV]
-    envelope = "+".join(f"{level}*(u(time-{i * step})-u(time-{(i + 1) * step}))" for i, level in enumerate(levels))
-    tone = f"({envelope})*sin(2*3.14159265358979*{f_rf}*time)"
-    bench.run(corner.folder, "output_side", OUTPUT_DECK.format(supply=SUPPLY, header=corner.header, netlist=corner.netlist,
-                                                               tone=tone, stop=len(levels) * step))
-    wave = measure.read_table(corner.folder / "output_side.txt", ["time", "v(lx)", "i(vlx)"])
-    return fit_cubic(level_ratios(wave, "v(lx)", "i(vlx)", f_rf, step, len(levels)))
+    return stepped_tone(corner, "output_side", OUTPUT_DECK, OUTPUT_LEVELS_MV, f_rf, "v(lx)")
 
 
 def level_ratios(wave, voltage_name, current_name, frequency, step, count):

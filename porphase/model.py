@@ -261,15 +261,6 @@ def lumped(g=0.0, c=0.0, l=None, r_series=0.0):
     return admittance
 
 
-# OUT-OF-BAND INTERCEPT
-
-def cubic_intercept_amplitude(g1, g3):
-    """Input amplitude at which the third-order product of two equal tones meets the fundamental: sqrt(4/3 |g1/g3|)."""
-    if g3 == 0:
-        raise ValueError("a cubic term of zero has no intercept")
-    return math.sqrt(4 / 3 * abs(g1 / g3))
-
-
 # BASEBAND PATH
 # The combiner from its element values and the OTA as a four-terminal admittance, one frequency at a time. Node
 # order: o1 o2 o3 o4 vg_p vg_n out_p out_n. The arms are voltages, or nodes of admittance y_arm driven by currents.

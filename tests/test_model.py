@@ -181,10 +181,3 @@ def test_source_thevenin_of_a_resistive_divider():
     source = model.Source(y_lx=lambda omega: 0.01, y_x=lambda omega: 0.01, y_sw=lambda omega: 0.01)
     assert source.drive(1.0, 1e-3) == pytest.approx(1e-3 * 100 / 3)
     assert source.impedance(1.0) == pytest.approx(200 / 3)
-
-
-def test_intercept_of_a_cubic():
-    assert model.cubic_intercept_amplitude(0.05, -0.05) == pytest.approx(math.sqrt(4 / 3))
-    assert model.cubic_intercept_amplitude(0.05, -0.2) == pytest.approx(math.sqrt(1 / 3))
-    with pytest.raises(ValueError):
-        model.cubic_intercept_amplitude(0.05, 0.0)
