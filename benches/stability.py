@@ -24,14 +24,19 @@ class Loop:
     nets: list            # (net, sign of the injection at that net)
     devices: list         # instance names or patterns moved to net_break
     side: str = "driving"
-    kind: str = "margin"  # margin; crossings, for a loop under unity at DC; peak_gain for one held under unity
+    kind: str = "margin"  # margin; crossings, for a loop under unity at DC; inverted, for one near -1 at DC; peak_gain
+    c_load: str = "{c_load}"  # capacitance from each IF pin to vss
 
 
 LOOPS = [
     Loop("pm_ota_dm_deg", "ota", [("in_p", 1), ("in_n", -1)], ["xm1p", "xm1n"], side="loaded"),
-    # Cut at the CMFB sense alone, the input common-mode path is a positive loop left open, so the
-    # common-mode break sits at the outputs, where every common-mode loop passes.
+    # The output stage's Miller loops close through a cut at the outputs as well and dominate the return ratio
+    # there, so the CMFB loop is also cut at its sense, with the IF pins loaded and bare. With the sense cut, the
+    # input common-mode path through R_F and C_F is a positive loop above unity, and the return ratio at the sense
+    # starts near 180 deg, so its margin is the angle from -1 at the crossing.
     Loop("pm_ota_cm_deg", "ota", [("out_p", 1), ("out_n", 1)], ["xm2p", "xmp2p", "xm2n", "xmp2n"]),
+    Loop("pm_ota_cmfb_deg", "ota", [("ocm", 1)], ["xmc1a", "xmc1b"], side="loaded", kind="inverted"),
+    Loop("pm_ota_cmfb_bare_deg", "ota", [("ocm", 1)], ["xmc1a", "xmc1b"], side="loaded", kind="inverted", c_load="0"),
     # The first-stage common-mode loop (sense resistors, xcm, xmxcm, tail) closes inside the OTA, and the load
     # bias loop (CMFB slow half, fold, load diode) reaches the loads' gates through vbload; each is cut on its own.
     Loop("ota_first_cm_peak_gain", "ota", [("xcm", 1)], ["xmxcm"], side="loaded", kind="peak_gain"),
@@ -176,7 +181,7 @@ def environment(cells, loop, renamed, extra_nodes, code):
     text += instance("bias", loop, renamed, extra_nodes)
     text += instance("ota", loop, renamed, extra_nodes)
     text += instance("transconductor", loop, renamed, extra_nodes)
-    text += "rsource rf_in 0 {r_source}\ncload_p out_p 0 {c_load}\ncload_n out_n 0 {c_load}\n"
+    text += f"rsource rf_in 0 {{r_source}}\ncload_p out_p 0 {loop.c_load}\ncload_n out_n 0 {loop.c_load}\n"
     text += "lext lx lx_loss 10n\nrext lx_loss 0 5.65\n"
     # Every switch is off: AC analysis cannot commutate them, and the arms then see only R_H and C_H.
     text += "xswitch 0 lx 0 0 0 0 a1 a2 a3 a4 vcm switch_bank\n"
@@ -336,6 +341,27 @@ def phase_margin(frequency, gain):
     return min(margins)
 
 
+def inverted_margin(frequency, gain):
+    """Smallest of 180 - |phase| over every downward unity crossing, for a return ratio near 180 deg at DC."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.angle(gain))
+    if magnitude[0] <= 1:
+        raise BenchError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so the loop never reaches unity from above")
+    if abs(phase[0]) < 135:
+        raise BenchError(f"loop phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, not near 180 deg; use the ordinary margin")
+    crossings = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if len(crossings) == 0:
+        raise BenchError("the loop gain stays above unity over the whole sweep")
+    margins = []
+    for index in crossings:
+        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = low / (low - high)
+        step = (phase[index + 1] - phase[index] + 180) % 360 - 180
+        at = (phase[index] + share * step + 180) % 360 - 180
+        margins.append(180 - abs(at))
+    return min(margins)
+
+
 def crossing_margin(frequency, gain):
     """Smallest of 180 - |phase| over every unity crossing, upward or downward, for a loop under unity at DC."""
     magnitude = np.abs(gain)
@@ -385,6 +411,8 @@ def measure(loop, cells, header, netlist, folder, code):
         return float(np.max(np.abs(gain)))
     if loop.kind == "crossings":
         return crossing_margin(frequency, gain)
+    if loop.kind == "inverted":
+        return inverted_margin(frequency, gain)
     return phase_margin(frequency, gain)
 
 
@@ -410,7 +438,7 @@ def main():
             failed.append(f"{loop.figure}: {error}")
             continue
         print(f"{loop.figure} = {value:.3f}")
-        if loop.kind in ("margin", "crossings"):
+        if loop.kind != "peak_gain":
             margins[loop.figure] = value
     for text in failed:
         print(f"error: {text}", file=sys.stderr)

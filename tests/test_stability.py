@@ -213,3 +213,40 @@ def test_environment_applies_the_code_given():
     assert "out_p out_n 0 0 0 vdd 0 0 0 0 combiner" not in text
     with pytest.raises(stability.BenchError):
         stability.environment({}, loop, "ota_break", [], 1)
+
+
+def inverted_loop(gain, right_half_plane, second, third):
+    s = 2j * np.pi * FREQUENCY
+    return -gain / ((1 - s / (2 * np.pi * right_half_plane)) * (1 + s / (2 * np.pi * second)) * (1 + s / (2 * np.pi * third)))
+
+
+def analytic_inverted_margin(gain, right_half_plane, second, third):
+    """Angle from -1 at |T| = 1 of -A / ((1 - s/pr)(1 + s/p2)(1 + s/p3)): the right-half-plane pole's lead less
+    the other poles' lag, with the crossing found by bisection."""
+    def magnitude(f):
+        return gain / np.sqrt((1 + (f / right_half_plane) ** 2) * (1 + (f / second) ** 2) * (1 + (f / third) ** 2))
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return np.degrees(np.arctan(low / right_half_plane) - np.arctan(low / second) - np.arctan(low / third))
+
+
+def test_inverted_margin_known_answer():
+    loop = inverted_loop(11, 3e6, 1.5e7, 1.2e8)
+    margin = stability.inverted_margin(FREQUENCY, loop)
+    assert margin == pytest.approx(analytic_inverted_margin(11, 3e6, 1.5e7, 1.2e8), abs=0.2)
+    assert margin == pytest.approx(19.5, abs=0.3)
+    assert stability.inverted_margin(FREQUENCY, inverted_loop(22, 3e6, 1.5e7, 1.2e8)) < margin - 8
+
+
+def test_inverted_margin_refuses_other_loops():
+    with pytest.raises(stability.BenchError, match="not near 180"):
+        stability.inverted_margin(FREQUENCY, -inverted_loop(11, 3e6, 1.5e7, 1.2e8))
+    with pytest.raises(stability.BenchError, match="never reaches unity"):
+        stability.inverted_margin(FREQUENCY, inverted_loop(0.5, 3e6, 1.5e7, 1.2e8))
+
+
+def test_worst_margin_holds_the_cmfb_loop_in_both_orders():
+    assert stability.worst({"pm_ota_cm_deg": 80.6, "pm_ota_cmfb_deg": 47.2}) == 47.2
+    assert stability.worst({"pm_ota_cmfb_deg": 47.2, "pm_ota_cm_deg": 80.6}) == 47.2
