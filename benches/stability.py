@@ -24,7 +24,7 @@ class Loop:
     nets: list            # (net, sign of the injection at that net)
     devices: list         # instance names or patterns moved to net_break
     side: str = "driving"
-    kind: str = "margin"  # margin; crossings, for a loop under unity at DC; inverted, for one near -1 at DC; peak_gain
+    kind: str = "margin"  # margin; crossings, for a loop under unity at DC; near_unity; inverted, near -1 at DC; peak_gain
     c_load: str = "{c_load}"  # capacitance from each IF pin to vss
 
 
@@ -40,7 +40,10 @@ LOOPS = [
     # The first-stage common-mode loop (sense resistors, xcm, xmxcm, tail) closes inside the OTA, and the load
     # bias loop (CMFB slow half, fold, load diode) reaches the loads' gates through vbload; each is cut on its own.
     Loop("ota_first_cm_peak_gain", "ota", [("xcm", 1)], ["xmxcm"], side="loaded", kind="peak_gain"),
-    Loop("pm_ota_load_bias_deg", "ota", [("vbload", 1)], ["xmlp", "xmln"], side="loaded"),
+    # With the CMFB's fast path closed, the load bias loop sits near unity gain at DC, above it at some corners and
+    # under it at others. A loop that stays under unity cannot reach -1 at any phase, so it reads 180 deg, and its
+    # peak gain is printed beside it.
+    Loop("pm_ota_load_bias_deg", "ota", [("vbload", 1)], ["xmlp", "xmln"], side="loaded", kind="near_unity"),
     Loop("pm_vcm_deg", "bias", [("vcm", 1)], ["xmefb"], side="loaded"),
     Loop("gm_bias_peak_gain", "bias", [("n1", 1)], ["xm3"], kind="peak_gain"),
     # The replica loop holds the inverter output at DC, so the self-bias loop inside it rises above unity only
@@ -337,7 +340,21 @@ def phase_margin(frequency, gain):
         low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
         share = low / (low - high)
         at = phase[index] + share * (phase[index + 1] - phase[index])
+        if at > 0:
+            raise BenchError(f"loop phase has risen to {at:.1f} deg at the crossing, so the return ratio has right-half-plane poles and no margin can be read from it")
         margins.append(180 + at)
+    return min(margins)
+
+
+def angle_from_minus_one(magnitude, phase, crossings):
+    """Smallest of 180 - |phase| at the listed unity crossings, phase wrapped and interpolated on log gain."""
+    margins = []
+    for index in crossings:
+        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = low / (low - high)
+        step = (phase[index + 1] - phase[index] + 180) % 360 - 180
+        at = (phase[index] + share * step + 180) % 360 - 180
+        margins.append(180 - abs(at))
     return min(margins)
 
 
@@ -352,14 +369,22 @@ def inverted_margin(frequency, gain):
     crossings = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(crossings) == 0:
         raise BenchError("the loop gain stays above unity over the whole sweep")
-    margins = []
-    for index in crossings:
-        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
-        share = low / (low - high)
-        step = (phase[index + 1] - phase[index] + 180) % 360 - 180
-        at = (phase[index] + share * step + 180) % 360 - 180
-        margins.append(180 - abs(at))
-    return min(margins)
+    return angle_from_minus_one(magnitude, phase, crossings)
+
+
+def near_unity_margin(frequency, gain):
+    """Smallest of 180 - |phase| over every unity crossing of a loop near unity gain at DC, or 180 with no crossing."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.angle(gain))
+    if abs(phase[0]) > 45:
+        raise BenchError(f"loop phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, which is not negative feedback")
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        if above[0]:
+            raise BenchError("the loop gain stays above unity over the whole sweep")
+        return 180.0
+    return angle_from_minus_one(magnitude, phase, crossings)
 
 
 def crossing_margin(frequency, gain):
@@ -372,14 +397,7 @@ def crossing_margin(frequency, gain):
     crossings = np.nonzero(above[:-1] != above[1:])[0]
     if len(crossings) == 0:
         raise BenchError("the loop gain never reaches unity, so it has no crossing to judge")
-    margins = []
-    for index in crossings:
-        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
-        share = low / (low - high)
-        step = (phase[index + 1] - phase[index] + 180) % 360 - 180
-        at = (phase[index] + share * step + 180) % 360 - 180
-        margins.append(180 - abs(at))
-    return min(margins)
+    return angle_from_minus_one(magnitude, phase, crossings)
 
 
 def worst(margins):
@@ -413,6 +431,9 @@ def measure(loop, cells, header, netlist, folder, code):
         return crossing_margin(frequency, gain)
     if loop.kind == "inverted":
         return inverted_margin(frequency, gain)
+    if loop.kind == "near_unity":
+        print(f"{loop.figure.removeprefix('pm_').removesuffix('_deg')}_peak_gain = {np.max(np.abs(gain)):.3f}")
+        return near_unity_margin(frequency, gain)
     return phase_margin(frequency, gain)
 
 

@@ -350,6 +350,11 @@ next drawing work and are not built yet.
      - C_F is in the OTA cell, in_p to out_n and in_n to out_p; the model takes it as an element of the
        feedback.
      - ``model``, ``stability`` (the differential loop closes through C_F)
+   * - 39
+     - Cut at its sense, the OTA's CMFB loop read 34 deg at ff_hot. The bench's cut at the outputs had hidden it.
+     - serious
+     - The fast path through the tail sink now carries most of the CMFB gain.
+     - ``stability`` (``ota_cmfb_margin``, ``ota_cmfb_margin_bare``)
 
 Minor points of the first-cut review:
 

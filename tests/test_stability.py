@@ -103,6 +103,12 @@ def test_no_margin_fails():
         stability.worst({"pm_ota_dm_deg": float("nan")})
 
 
+def test_right_half_plane_poles_fail():
+    s = 2j * np.pi * FREQUENCY
+    with pytest.raises(stability.BenchError, match="right-half-plane"):
+        stability.phase_margin(FREQUENCY, 1000 / ((1 - s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e9))))
+
+
 def test_positive_feedback_and_no_crossing_fail():
     with pytest.raises(stability.BenchError, match="not negative feedback"):
         stability.phase_margin(FREQUENCY, -two_pole(1000, 1e4, 1e7))
@@ -250,3 +256,19 @@ def test_inverted_margin_refuses_other_loops():
 def test_worst_margin_holds_the_cmfb_loop_in_both_orders():
     assert stability.worst({"pm_ota_cm_deg": 80.6, "pm_ota_cmfb_deg": 47.2}) == 47.2
     assert stability.worst({"pm_ota_cmfb_deg": 47.2, "pm_ota_cm_deg": 80.6}) == 47.2
+
+
+def test_near_unity_margin_on_both_sides_of_unity():
+    above = two_pole(1.3, 3e6, 3e7)
+    assert stability.near_unity_margin(FREQUENCY, above) == pytest.approx(analytic_margin(1.3, 3e6, 3e7), abs=0.3)
+    assert stability.near_unity_margin(FREQUENCY, above) == pytest.approx(stability.phase_margin(FREQUENCY, above), abs=0.1)
+    assert stability.near_unity_margin(FREQUENCY, two_pole(0.95, 3e6, 3e7)) == 180.0
+    s = 2j * np.pi * FREQUENCY
+    peaking = 0.9 / (1 + s / (2 * np.pi * 1e7) + (s / (2 * np.pi * 1e7)) ** 2 * 4)
+    assert np.max(np.abs(peaking)) > 1
+    assert stability.near_unity_margin(FREQUENCY, peaking) < 90
+
+
+def test_near_unity_margin_refuses_positive_feedback():
+    with pytest.raises(stability.BenchError, match="not negative feedback"):
+        stability.near_unity_margin(FREQUENCY, -two_pole(1.3, 3e6, 3e7))
