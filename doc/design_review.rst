@@ -355,6 +355,12 @@ next drawing work and are not built yet.
      - serious
      - The fast path through the tail sink now carries most of the CMFB gain.
      - ``stability`` (``ota_cmfb_margin``, ``ota_cmfb_margin_bare``)
+   * - 40
+     - The datasheet implied one trim code holds over temperature, and its power-down figure left out the flops'
+       parasitics.
+     - minor
+     - The documents say the code is chosen at the temperature and supply of use, and that the current is understated.
+     - README and datasheet
 
 Minor points of the first-cut review:
 

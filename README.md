@@ -3,9 +3,9 @@
 porphase is a 900 MHz receive front end for a sub-GHz industrial radio in SKY130. An inverter transconductor
 drives RF current through an off-core LC tank into a four-phase passive mixer with 25% LO phases, and an RC
 polyphase stage with a fully differential OTA combines the four arms so that the upper sideband passes and the
-image at LO - IF cancels. Its headline figure is image rejection at a 10 MHz IF, held from -40 to 125 C on a
-1.62 to 1.98 V supply with a 3-bit trim of the combiner resistors. It ships as a hard macro with power-down and a
-sequenced wake-up.
+image at LO - IF cancels. Its headline figure is image rejection at a 10 MHz IF, held from -40 to 125 C on a 1.62
+to 1.98 V supply with a 3-bit trim of the combiner resistors set for the temperature and supply of use. It ships
+as a hard macro with power-down and a sequenced wake-up.
 
 ```
 rf_in --[transconductor]--Cc--+-- lx --(10 nH, Q 10, off core)-- vss
@@ -90,7 +90,9 @@ Notes on the figures:
   F = N_out / (k T0 B (G_usb + G_lsb)). The source resistor is held at 290 K. The bench also prints the
   single-sideband figure and the image gain.
 - powerdown_current is the current into vdd. The iref pin is open in power-down, and `reference_ua` of the same
-  run gives the current the reference delivers into it.
+  run gives the current the reference delivers into it. The sequencer's kit cells are simulated from the kit's
+  schematic netlists, without junction areas or wiring capacitance, so the flops' clock power, which is most of
+  this current, is understated.
 - irr and irr_mismatch hold the wanted gain of their own tone runs at 15 dB, and compression holds that its sweep
   reached 1 dB of compression, with its reference fitted after READY.
 - The out-of-band intercept rows come from the model bench's whole-circuit transient: two tones 50 and 100 MHz
@@ -189,7 +191,10 @@ The trim pins scale every R1 of the polyphase stage together (trim2 is the most 
 give R1 = 0.759, 0.832, 0.912, 1.000, 1.076, 1.157, 1.245 and 1.339 of nominal. Code 3 sits on the typical R1 C1,
 three steps of 9.6% lie below it and four of 7.6% above. They cover R1 C1 from 0.72 to 1.38 of nominal with a
 worst residual of 4.6% at the slow end (R1 C1 of 1.38), which alone limits the image rejection to about 32.6 dB.
-The part ships with one code per corner, held in `cells/trim_codes.csv`. Every bench applies its corner's code,
+The part ships with one code per corner, held in `cells/trim_codes.csv`. The code is chosen by applying the image
+tone at the temperature and supply of use and taking the code of highest image rejection, and is chosen again when
+they move. A code chosen at one end of the temperature range and held at the other can fall below 30 dB, as it
+does at the slow and fast corners. Every bench applies its corner's code,
 and the trim search of the `irr` bench must find the same code there (the project row `trim_code_shipped`):
 
 | corner | code |

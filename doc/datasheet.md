@@ -4,9 +4,10 @@ porphase is a 900 MHz current-driven passive mixer front end for the receive pat
 delivered as a hard macro. An inverter transconductor drives RF current through an off-chip LC tank into a
 four-phase passive mixer with 25% LO phases. An RC polyphase stage and a fully differential OTA combine the four
 mixer arms so that the upper sideband (LO + IF) reaches the differential IF output and the image at LO - IF
-cancels. A 3-bit trim of the polyphase resistors holds the image rejection above 30 dB at a 10 MHz IF from -40 to
-125 C on a 1.62 to 1.98 V supply. A wake-up sequencer clocked at 50 MHz brings the macro out of power-down in a
-fixed order and raises READY once the IF output has settled.
+cancels. With a 3-bit trim of the polyphase resistors set for the temperature and supply of use, the image
+rejection stays above 30 dB at a 10 MHz IF from -40 to 125 C on a 1.62 to 1.98 V supply. A wake-up sequencer
+clocked at 50 MHz brings the macro out of power-down in a fixed order and raises READY once the IF output has
+settled.
 
 ## Block diagram
 
@@ -90,8 +91,10 @@ each output off until the sequence runs from its start.
 
 The trim pins scale every R1 of the polyphase stage together. The codes give R1 of 0.759, 0.832, 0.912, 1.000,
 1.076, 1.157, 1.245 and 1.339 of nominal, for R1 C1 from 0.72 to 1.38 of nominal with a worst residual of 4.6%,
-which alone limits the image rejection to about 32.6 dB. The code is chosen per part by applying the image tone
-and taking the code of highest image rejection. In simulation the `irr` bench does the same by an AC search of
+which alone limits the image rejection to about 32.6 dB. The code is chosen by applying the image tone at the
+temperature and supply of use and taking the code of highest image rejection, and is chosen again when they move.
+A code chosen at one end of the temperature range and held at the other can fall below 30 dB, as it does at the
+slow and fast corners. In simulation the `irr` bench does the same by an AC search of
 the combiner with the OTA in its loop, fed from the switch bank's own arms, and the shipped code of each corner is
 the one it finds:
 
@@ -163,7 +166,9 @@ Figures from `.ci/run` (`signoff run signoff/porphase.toml`) in a fresh clone of
   double-sideband factor is F = N_out / (k T0 B (G_usb + G_lsb)) with the source resistor at 290 K. The
   specification holds it at tt and the hot corners only, so ss_cold was not simulated.
 - The power-down current is the current into vdd with the LO and clk_seq running. The iref pin is open in
-  power-down; the power-down run also prints the current the reference delivers into it.
+  power-down; the power-down run also prints the current the reference delivers into it. The sequencer's kit
+  cells are simulated from the kit's schematic netlists, without junction areas or wiring capacitance, so the
+  flops' clock power, which is most of this current, is understated.
 - irr and irr_mismatch hold the wanted gain of their own tone runs at 15 dB, and the compression sweep must reach
   1 dB of compression, with its reference fitted after READY.
 - Wake-up is timed from en to the centre of the first one-period sine fit of the IF that lies within 1 dB of the
