@@ -30,7 +30,7 @@ xpdvt vbload_top enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * lvt keeps ib_ota near vdd - 0.9 V at ss_cold, which leaves room for the cascoded sink in bias.
 xmpd ib_ota ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ unit, 20 uA at 3.3 uA/um keeps vdsat low for the tail at ss_cold
 xmpt tail ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=312 l=0.5 nf=52 ad=46.98 as=46.98 pd=339.66 ps=339.66    $ 52 units, 1.04 mA, about 800 uA of it in the pair
-xmpc ctail ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=5 ad=6.09 as=6.09 pd=44.03 ps=44.03    $ 5 units, 100 uA CMFB tail
+xmpc ctail ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=3 ad=4.35 as=4.35 pd=31.45 ps=31.45    $ 3 units, 60 uA CMFB tail
 xmp2p out_p ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=21 ad=20.01 as=20.01 pd=144.67 ps=144.67    $ 21 units, about 500 uA output
 xmp2n out_n ib_ota vdda vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=21 ad=20.01 as=20.01 pd=144.67 ps=144.67
 
@@ -49,7 +49,7 @@ xrxn x_n xcm vss sky130_fd_pr__res_high_po w=0.5 l=100
 xcxp x_p xcm sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12    $ 75 fF, keeps the xcm pole out of the CM loop
 xcxn x_n xcm sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
 xmxcm tail xcm vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ 1/16 of xm2p, about 33 uA
-xmsink tail dc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=10 ad=6.96 as=6.96 pd=51.48 ps=51.48    $ fast CMFB path, 5.7 x xmc3, about 200 uA
+xmsink tail dc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=10 ad=6.96 as=6.96 pd=51.48 ps=51.48    $ fast CMFB path, 13 x xmc3, about 200 uA
 
 * OUTPUT STAGE
 xm2p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=24 ad=18.85 as=18.85 pd=137.54 ps=137.54    $ vdsat near 0.1 V for the 0.2 V low swing
@@ -66,13 +66,13 @@ xrsp out_p ocm vss sky130_fd_pr__res_high_po w=0.5 l=36    $ 25 kohm, light next
 xrsn out_n ocm vss sky130_fd_pr__res_high_po w=0.5 l=36
 xcsp out_p ocm sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ 32 fF feed-forward over the sense resistors
 xcsn out_n ocm sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xmc1a dc1 ocm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=7 ad=10.44 as=10.44 pd=74.61 ps=74.61    $ 35 uA, weak inversion for a small CM offset
-xmc1b dc3 ocm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.45 ps=41.45    $ 15 uA
-xmc2 dc2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmc1a dc1 ocm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.45 ps=41.45    $ 15 uA each half, weak inversion for a small CM offset
+xmc1b dc3 ocm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.45 ps=41.45
+xmc2 dc2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * The diodes under the CMFB pair and the mirrors from them are lvt. Standard nfet diodes sat at 0.71 to 0.75 V at
 * ff, 1.62 V and 125 C, too close to the pair's source, which sits only 0.3 V above vcm there. The pair and xmrt
 * then fell into triode, and the CMFB ran out of range with the outputs 100 mV low.
-xmc3 dc1 dc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58    $ short L keeps the pole at dc1 high
+xmc3 dc1 dc1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ short L keeps the pole at dc1 high
 xmc4 dc2 dc2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LOAD BIAS

@@ -18,21 +18,23 @@ these conditions. The LO generator and the whole-circuit benches were not run at
 
 ## Results
 
-Run of `make crossings` on 2026-12-25 with the OTA whose CMFB fast path carries most of its gain
+Run of `make crossings` on 2026-12-25 with the OTA whose CMFB fast path carries most of its gain, and the
+stability and start-up benches run again after its last change
 (`doc/failures/ota-cmfb-margin.md`):
 
 | Row | Limit | Unit | ss_cold_slow_passives | ff_hot_low_supply | ss_cold_fast_passives | tt_cold_fast_passives | ff_hot_slow_passives |
 |---|---|---|---|---|---|---|---|
 | transconductor_gm | >= 40 | mS | 54.71 | 50.3 | 53.76 | 56.73 | 53.42 |
 | transconductor_current | 3.04 to 5.07 | mA | 3.283 | 4.683 | 3.423 | 3.676 | 4.677 |
-| loop_stability | >= 45 | deg | 51.69 | 51.73 | 50.68 | | 48.81 |
-| bias_startup | <= 200 | ns | 44.64 | 46.22 | 44.73 | | 44.87 |
+| loop_stability | >= 45 | deg | 48.12 | 54.12 | 55.64 | | 48.82 |
+| bias_startup | <= 200 | ns | 37.72 | 40.98 | 41.03 | | 44.07 |
 | polyphase_null | >= 30 | dB | 34.42 | 52.97 | 43.46 | 36.67 | 41.18 |
 
-The worst loops were the OTA's common mode cut at its outputs (51.69 deg), its CMFB loop cut at its sense (51.73
-and 50.68 deg) and the transconductor's replica loop (48.81 deg). At ff_hot_low_supply the OTA's load bias loop
-stays under unity gain (peak 0.967), so it has no crossing. The stability and start-up benches have no trim code
-at tt_cold_fast_passives and were not run there.
+The worst loops were the OTA's common mode cut at its outputs (48.12 deg), its CMFB loop cut at its sense (54.12
+and 55.64 deg) and the transconductor's replica loop (48.82 deg). At ff_hot_low_supply the OTA's load bias loop
+stays under unity gain (peak 0.934), so it has no crossing. The stability and start-up benches have no trim code
+at tt_cold_fast_passives and were not run there. The transconductor and null rows come from the run before the
+last OTA change, which touches neither bench's cells.
 
 The best codes were 1, 6, 7, 7 and 0. Both fast-passive cold crossings end at code 7, the top of the range, and
 still null at 36.7 dB or more.

@@ -13,24 +13,26 @@ rest of the loop at the crossing. Most of the CMFB gain went through the slow ha
 diode into the first-stage loads), whose mirrors add their lag near 40 MHz. The fast half (xmc1a, xmc3 and the
 tail sink xmsink) carried the smaller part.
 
-Fix: the fast half now carries most of the gain. xmc1a runs at 35 uA instead of 15 uA (xmc2 and the CMFB tail
-scaled to match, 5 units), and xmsink is 5.7 times xmc3 and sinks about 200 uA instead of 80 uA. The tail has six
-more units, so the pair current is unchanged. xmc3 is scaled with xmc1a, so the pole at dc1 stays where it was.
-The slow half keeps its 15 uA, and the output common mode stays within 19 mV of vcm (23 mV before). The OTA
-takes 160 uA more (2.31 mA in the OTA hand bench at tt), while its gain, gain-bandwidth and input noise there are
-unchanged.
+Fix: the fast half now carries most of the gain. xmsink is 13 times xmc3 and sinks about 200 uA of the tail
+instead of 80 uA, and the tail has six more units, so the pair current is unchanged. The CMFB pair, its diodes
+and the slow half keep their sizes and currents, and the output common mode stays within 11 mV of vcm (23 mV
+before). The OTA takes 120 uA more (2.26 mA in the OTA hand bench at tt), and its gain at 10 MHz, its
+gain-bandwidth and its input noise there move by 0.1 dB, 1.2% and 0.8%.
 
 Stability bench runs on the working tree (`signoff sim ... stability`), 1 pF / no load on each IF pin, with the
-damping of the common-mode step run beside them:
+damping of the common-mode step run beside them where it was run:
 
-| corner | CMFB loop (deg) | output cut (deg) | differential loop (deg) | step damping |
+| corner | CMFB loop (deg) | output cut (deg) | differential loop (deg) | step damping, 1 pF |
 |---|---|---|---|---|
-| tt | 54.6 / 58.0 | 60.4 | 77.7 | 0.47 / 0.48 |
-| ss_cold | 61.2 / 64.7 | 51.8 | 64.2 | 0.50 / 0.51 |
-| ss_hot | 56.2 / 59.3 | 63.8 | 86.2 | 0.49 / 0.50 |
-| ff_hot | 49.7 / 53.1 | 72.3 | 107.1 | 0.44 / 0.46 |
+| tt | 59.8 / 63.9 | 58.4 | 78.6 | not run |
+| ss_cold | 67.8 / 72.1 | 48.2 | 65.4 | 0.53 |
+| ss_hot | 61.2 / 64.9 | 60.7 | 86.9 | not run |
+| ff_hot | 53.4 / 57.3 | 70.7 | 107.7 | 0.49 |
 
-The load bias loop, cut at vbload, now sits near unity gain at DC (0.97 to 1.28 over the sign-off corners and
+The output cut, which crosses unity near 430 MHz, is the lowest loop at ss_cold. It read 62.2 deg there before
+the fast path was made stronger.
+
+The load bias loop, cut at vbload, now sits near unity gain at DC (0.93 to 1.12 over the sign-off corners and
 crossings), because the fast half corrects what the loads do. Where it stays under unity it has no crossing.
 
 Steps that did not work, CMFB loop at ff_hot with 1 pF:
@@ -40,6 +42,8 @@ Steps that did not work, CMFB loop at ff_hot with 1 pF:
 - A faster load diode (xmlb and the fold's output mirror doubled): 31.3 deg.
 - The CMFB pair split 5:1 towards xmc1a with the tail replica carrying the rest of the load diode's current:
   57.6 deg, but the output common mode sat 67 mV below vcm at ss_cold.
+- xmc1a at 35 uA with xmc3, xmc2 and the CMFB tail scaled to it, and xmsink 5.7 times xmc3: 49.7 deg, but in
+  the model bench's two-tone transient at ss_cold the IM3 at the lower blocker level doubled (intercept -13.4
+  against -10.1 dBm, slope 2.43), while the same sink current from the 15 uA half gave -10.5 dBm and 3.28.
 - xmsink three times larger with xmc3 unchanged: 56.8 deg, but the output cut then had a pair of
-  right-half-plane poles near 15 MHz, and at 2.5 times the output cut fell to 48.2 deg at ss_cold. The larger
-  gate on dc1 lowered its pole, and the stronger fast path reached the output stage's crossing.
+  right-half-plane poles near 15 MHz.
