@@ -173,12 +173,12 @@ run's folder (`scripts/bench_minutes.py`).
 | logic | 1 | 0.7 | 0.7 |
 | transconductor | 4 | 0.0 | 0.1 |
 
-The spec check took 108.2 minutes of wall time and the whole `.ci/run` 113.5 minutes on 8 cores,
-over the 35 minutes that CI is budgeted. On the same day the power-down run alone took 15.7 minutes, against 7.4
-minutes in the sign-off run before, so every bench's time-out is tripled (`patience` in `signoff/porphase.toml`). The whole-circuit transients run on ngspice's default solver, Sparse, because KLU,
-which was about a quarter faster, stopped at ss_cold on an LO breakpoint (`doc/failures/klu-solver.md`); the
-re-enable deck keeps KLU. The model bench's transient is 800 ns, twice its length before, since it carries the two
-blocker levels.
+The spec check took 108.2 minutes of wall time and the whole `.ci/run` 113.5 minutes on 8 cores, over the 35
+minutes that CI is budgeted. On the same day the power-down run alone took 15.7 minutes, against 7.4 minutes in the
+sign-off run before, so every bench's time-out is tripled (`patience` in `signoff/porphase.toml`). The
+whole-circuit transients run on ngspice's default solver, Sparse, because KLU, which was about a quarter faster,
+stopped at ss_cold on an LO breakpoint (`doc/failures/klu-solver.md`); the re-enable deck keeps KLU. The model
+bench's transient is 800 ns, twice its length before, since it carries the two blocker levels.
 
 ## Operation
 
@@ -191,11 +191,10 @@ The trim pins scale every R1 of the polyphase stage together (trim2 is the most 
 give R1 = 0.759, 0.832, 0.912, 1.000, 1.076, 1.157, 1.245 and 1.339 of nominal. Code 3 sits on the typical R1 C1,
 three steps of 9.6% lie below it and four of 7.6% above. They cover R1 C1 from 0.72 to 1.38 of nominal with a
 worst residual of 4.6% at the slow end (R1 C1 of 1.38), which alone limits the image rejection to about 32.6 dB.
-The part ships with one code per corner, held in `cells/trim_codes.csv`. The code is chosen by applying the image
-tone at the temperature and supply of use and taking the code of highest image rejection, and is chosen again when
-they move. A code chosen at one end of the temperature range and held at the other can fall below 30 dB, as it
-does at the slow and fast corners. Every bench applies its corner's code,
-and the trim search of the `irr` bench must find the same code there (the project row `trim_code_shipped`):
+The part ships with one code per corner, held in `cells/trim_codes.csv`. In use the code is chosen at the
+temperature and supply of use and again when they move (the datasheet's Trim section). Every bench applies its
+corner's code, and the trim search of the `irr` bench must find the same code there (the project row
+`trim_code_shipped`):
 
 | corner | code |
 |---|---|
